@@ -44,6 +44,7 @@ let error  = 0
 let worst  = 0
 let offset = 0
 let tree   = 0
+let missed = 0
 
 * R_SEL at every code
 dowhile code < 32
@@ -61,7 +62,12 @@ dowhile code < 32
   alter vtrim2 dc = supply * bit2
   alter vtrim1 dc = supply * bit1
   alter vtrim0 dc = supply * bit0
+  set ladder_before = "$curplot"
   op
+  strcmp ladder_new "$curplot" "$ladder_before"
+  if $ladder_new eq 0
+    let missed = missed + 1
+  end
   let rsel[code] = (v(sense) - v(ref)) / itest
   let code = code + 1
 end
@@ -83,7 +89,12 @@ end
 * leakage through the off gates does not count.
 let offset = v(sense) - v(top)
 alter isense dc = iprobe
+set ladder_before = "$curplot"
 op
+strcmp ladder_new "$curplot" "$ladder_before"
+if $ladder_new eq 0
+  let missed = missed + 1
+end
 let tree = (v(sense) - v(top) - offset) / iprobe
 alter isense dc = 0
 
@@ -95,13 +106,28 @@ alter vtrim2 dc = 0
 alter vtrim1 dc = 0
 alter vtrim0 dc = 0
 option temp = -20
+set ladder_before = "$curplot"
 op
+strcmp ladder_new "$curplot" "$ladder_before"
+if $ladder_new eq 0
+  let missed = missed + 1
+end
 let rtc[0] = (v(sense) - v(ref)) / itest
 option temp = 27
+set ladder_before = "$curplot"
 op
+strcmp ladder_new "$curplot" "$ladder_before"
+if $ladder_new eq 0
+  let missed = missed + 1
+end
 let rtc[1] = (v(sense) - v(ref)) / itest
 option temp = 85
+set ladder_before = "$curplot"
 op
+strcmp ladder_new "$curplot" "$ladder_before"
+if $ladder_new eq 0
+  let missed = missed + 1
+end
 let rtc[2] = (v(sense) - v(ref)) / itest
 
 * figures
@@ -111,12 +137,18 @@ let rsel31_kohm  = rsel[31] / 1k
 let tc_ppm       = (rtc[2] - rtc[0]) / rtc[1] / 105 * 1e6
 let step_err_pct = worst
 let tree_kohm    = tree / 1k
-echo "rsel0_kohm = $&rsel0_kohm"
-echo "rsel16_kohm = $&rsel16_kohm"
-echo "rsel31_kohm = $&rsel31_kohm"
-echo "tc_ppm = $&tc_ppm"
-echo "step_err_pct = $&step_err_pct"
-echo "tree_kohm = $&tree_kohm"
+* An op that fails leaves the last plot current, so its readings would be stale.
+if missed = 0
+  echo "rsel0_kohm = $&rsel0_kohm"
+  echo "rsel16_kohm = $&rsel16_kohm"
+  echo "rsel31_kohm = $&rsel31_kohm"
+  echo "tc_ppm = $&tc_ppm"
+  echo "step_err_pct = $&step_err_pct"
+  echo "tree_kohm = $&tree_kohm"
+else
+  echo "ERROR ladder: $&missed operating points failed"
+  quit 1
+end
 .endc
 
 .end

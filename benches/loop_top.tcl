@@ -33,19 +33,19 @@ foreach line $lines {
     if {!$inside} {
         continue
     }
-    if {[regexp -nocase {^\s*xota\s} $line]} {
+    if {[regexp -nocase {^\s*xcore\s} $line]} {
         set words [regexp -all -inline {\S+} $line]
         if {[string toupper [lindex $words 4]] ne "SENSE"} {
-            puts stderr "loop_top: the OTA's INN is not SENSE in $source"
+            puts stderr "loop_top: the core's INN is not SENSE in $source"
             exit 1
         }
-        set line [regsub -nocase {^(\s*xota\s+\S+\s+\S+\s+\S+\s+)SENSE(\s)} $line {\1tian_x\2}]
+        set line [regsub -nocase {^(\s*xcore\s+\S+\s+\S+\s+\S+\s+)SENSE(\s)} $line {\1tian_x\2}]
         incr swapped
     }
     lappend out $line
 }
 if {$swapped != 1} {
-    puts stderr "loop_top: expected one OTA instance in $source, found $swapped"
+    puts stderr "loop_top: expected one core instance in $source, found $swapped"
     exit 1
 }
 

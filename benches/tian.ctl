@@ -1,6 +1,6 @@
 *ng_script
 * ----------------------------------------------------------------------------
-* tian.ctl   Loop gain and phase margin by double injection
+* tian.ctl   Loop gain, phase and gain margin by double injection
 * ----------------------------------------------------------------------------
 * Loop gain after M. Tian, V. Visvanathan, J. Hantgan, K. Kundert, "Striving
 * for small-signal stability", IEEE Circuits and Devices Magazine, 2001. The
@@ -81,8 +81,33 @@ if tian_k > 0
   let tian_pm = tian_pm - 360*floor((tian_pm + 180)/360)
 end
 
+* first fall through -180 deg
+let tian_g = 0
+let tian_j = 1
+while tian_j < tian_n
+  if tian_phase[tian_j] <= -180
+    let tian_g = tian_j
+    break
+  end
+  let tian_j = tian_j + 1
+end
+
+* interpolate in log frequency
+if tian_g > 0
+  let tian_glow = tian_g - 1
+  let tian_p1 = tian_phase[tian_glow]
+  let tian_p2 = tian_phase[tian_g]
+  let tian_gfrac = (tian_p1 + 180)/(tian_p1 - tian_p2)
+  let tian_fg = tian_f[tian_glow]*exp(tian_gfrac*ln(tian_f[tian_g]/tian_f[tian_glow]))
+  let tian_g1 = db(tian_mag[tian_glow])
+  let tian_g2 = db(tian_mag[tian_g])
+  let tian_gm = -(tian_g1 + tian_gfrac*(tian_g2 - tian_g1))
+end
+
 * An if whose expression fails takes its else branch, so each check below
-* only ever raises tian_ok and nothing is printed unless every step ran.
+* only ever raises tian_ok or tian_gok, and nothing is printed unless every
+* step ran.
+let tian_gok = 0
 if $tian_new_v ne 0
   if $tian_new_i ne 0
     if tian_mag[0] > 1
@@ -96,14 +121,33 @@ if $tian_new_v ne 0
         end
       end
     end
+    if tian_phase[0] > -180
+      if tian_g > 0
+        if tian_fg > 0
+          if abs(tian_gm) < 1000
+            let tian_gok = 1
+          end
+        end
+      end
+    end
   end
 end
 
-if tian_ok = 1
+* A loop whose phase never reaches -180 deg in the sweep has no gain margin to
+* judge, so it fails like a missing unity crossing.
+if tian_ok = 0
+  echo "ERROR tian.ctl: no single unity crossing of the loop gain between 1 kHz and 1 GHz, or an analysis failed"
+end
+if tian_gok = 0
+  echo "ERROR tian.ctl: the loop phase does not fall through -180 deg between 1 kHz and 1 GHz, or an analysis failed"
+end
+let tian_all = tian_ok*tian_gok
+if tian_all = 1
   echo "phase_margin_deg = $&tian_pm"
   echo "crossover_hz = $&tian_fc"
+  echo "gain_margin_db = $&tian_gm"
+  echo "phase_crossover_hz = $&tian_fg"
 else
-  echo "ERROR tian.ctl: no single unity crossing of the loop gain between 1 kHz and 1 GHz, or an analysis failed"
   quit 1
 end
 

@@ -4,8 +4,7 @@
 
 .subckt cirque_excite AVDD AVSS VIN VREF IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT
 xbias   AVDD AVSS IBIAS VBP VCP VCN VBN                        excite_bias
-xota    AVDD AVSS VIN SENSE Y VBP VCP VCN VBN                  excite_ota
-xccii   AVDD AVSS Y X IOUT VBP VCP VCN VBN                     excite_ccii
+xcore   AVDD AVSS VIN SENSE X IOUT VREF VBP VCP VCN VBN         excite_core
 xladder AVDD AVSS X VREF SENSE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0   excite_ladder
 xrhold  IOUT  VREF AVSS rhigh w=1u l=203u                      ; 300k, holds IOUT in compliance when the electrodes block DC
 xcw1    SENSE AVSS cparasitic c=30f                             ; SENSE line, ladder to OTA

@@ -47,19 +47,21 @@ def run_deck(folder: Path, gm_int: str, sourcepath: bool = True):
 
 # hand values from the header of loop_known.sp
 @pytest.mark.parametrize(
-    "gm_int, margin_deg, crossover_hz",
+    "gm_int, margin_deg, crossover_hz, gain_margin_db",
     [
-        ("60u", 64.44, 9.054e6),
-        ("120u", 45.90, 16.26e6),
+        ("60u", 64.44, 9.054e6, 18.98),
+        ("120u", 45.90, 16.26e6, 12.96),
     ],
 )
-def test_margin_matches_hand_value(tmp_path, gm_int, margin_deg, crossover_hz):
+def test_margin_matches_hand_value(tmp_path, gm_int, margin_deg, crossover_hz, gain_margin_db):
     result, figures = run_deck(tmp_path, gm_int)
 
     assert result.returncode == 0, result.stdout + result.stderr
-    assert set(figures) == {"phase_margin_deg", "crossover_hz"}
+    assert set(figures) == {"phase_margin_deg", "crossover_hz", "gain_margin_db", "phase_crossover_hz"}
     assert figures["phase_margin_deg"] == pytest.approx(margin_deg, abs=0.5)
     assert figures["crossover_hz"] == pytest.approx(crossover_hz, rel=0.02)
+    assert figures["gain_margin_db"] == pytest.approx(gain_margin_db, abs=0.5)
+    assert figures["phase_crossover_hz"] == pytest.approx(41.09e6, rel=0.02)
 
 
 # 1p is below unity at 1 kHz, 10 is still above unity at 1 GHz

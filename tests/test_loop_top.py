@@ -13,7 +13,7 @@ REPOSITORY = Path(__file__).resolve().parents[1]
 GENERATOR = Path("benches") / "loop_top.tcl"
 TOP = Path("circuit") / "cirque_excite.sp"
 COMMITTED = REPOSITORY / "benches" / "loop_top.sp"
-OTA_LINE = "xota    AVDD AVSS VIN SENSE Y VBP VCP VCN VBN                  excite_ota\n"
+CORE_LINE = "xcore   AVDD AVSS VIN SENSE X IOUT VREF VBP VCP VCN VBN         excite_core\n"
 INSTANCE = re.compile(r"^\s*x\w+\s", re.IGNORECASE)
 TIMEOUT = 30
 
@@ -68,7 +68,7 @@ def test_only_sense_is_replaced(tmp_path):
     assert len(generated_instances) == len(source_instances)
 
     for before, after in zip(source_instances, generated_instances):
-        if before.lower().startswith("xota "):
+        if before.lower().startswith("xcore "):
             words_before = before.split()
             words_after = after.split()
             assert words_before[4] == "SENSE"
@@ -100,19 +100,19 @@ def test_copied_tree_generates(tmp_path):
 @pytest.mark.parametrize(
     "replacement",
     [
-        OTA_LINE.replace("VIN SENSE Y", "VIN X Y"),
-        OTA_LINE.replace("VIN SENSE Y", "SENSE VIN Y"),
-        OTA_LINE + OTA_LINE,
+        CORE_LINE.replace("VIN SENSE X", "VIN X X"),
+        CORE_LINE.replace("VIN SENSE X", "SENSE VIN X"),
+        CORE_LINE + CORE_LINE,
         "",
     ],
-    ids=["inn_on_x", "inputs_swapped", "two_ota", "no_ota"],
+    ids=["inn_on_x", "inputs_swapped", "two_cores", "no_core"],
 )
 def test_faulty_top_level_fails(tmp_path, replacement):
     root = copy_tree(tmp_path)
     top = root / TOP
     text = top.read_text()
-    assert text.count(OTA_LINE) == 1
-    top.write_text(text.replace(OTA_LINE, replacement))
+    assert text.count(CORE_LINE) == 1
+    top.write_text(text.replace(CORE_LINE, replacement))
 
     target = tmp_path / "loop_top.sp"
     result = generate(root, target)

@@ -24,6 +24,14 @@ Ideal loop with a known phase margin for the double-injection fragment
 *   PM = 90 - atan(16.26/31.83) - atan(16.26/53.05)
 *      = 90 - 27.06 - 17.04 = 45.90 deg
 *
+* The phase reaches -180 deg where atan(f/f2) + atan(f/fl) = 90 deg, that is
+* at f180 = sqrt(f2 fl) = 41.09 MHz for either gm_int. There f/f2 = 1.291 and
+* f/fl = 0.7746, so the poles divide the integrator's fu/f by
+* sqrt(2.667 x 1.600) = 2.066:
+*
+*   gm_int = 60u    |T| = (9.549/41.09)/2.066 = 0.1125   GM = 18.98 dB
+*   gm_int = 120u   |T| = (19.10/41.09)/2.066 = 0.2250   GM = 12.96 dB
+*
 * A plain voltage break reads a(s) + s rsense cinn instead, which an ngspice
 * run of this loop with vtian alone put at 73.6 deg (8.07 MHz) and 59.9 deg
 * (14.1 MHz) for the two values.
