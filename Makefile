@@ -5,7 +5,7 @@
 CONFIG  := signoff/cirque_excite.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main test pytest signoff generated crossing
+.PHONY: main test pytest signoff generated crossing mismatch layout picture
 
 # main bench at typical
 .DEFAULT_GOAL := main
@@ -19,7 +19,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -27,11 +27,29 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
+# drawn core, GDS and picture under build/layout
+layout:
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/excite_core.py
+
+# committed picture of the drawn core
+picture: layout
+	cp build/layout/excite_core.png doc/excite_core_layout.png
+
 # generated bench files, committed with their generators
 generated:
 	tclsh benches/loop_top.tcl
 	tclsh benches/cole_fit.tcl > benches/cole_load.sp
 
-# crossing runs outside CI; results go to doc/design_review.rst
+# ----------------------------------------------------------------------------
+# Runs outside CI, recorded in doc/design_review.rst
+# ----------------------------------------------------------------------------
+
+JOBS ?= 5
+
+# every crossing corner, table in build/crossing
 crossing:
-	signoff sim $(CONFIG) xrange --corner slow_cold
+	tclsh crossing/crossing.tcl $(JOBS)
+
+# 100 samples at typical and slow_cold, table in build/mismatch
+mismatch:
+	tclsh crossing/mismatch.tcl $(JOBS)

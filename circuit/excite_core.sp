@@ -91,18 +91,4 @@ xrd     comp REF  AVSS      rppd w=1u l=22.84u                 ; 5.94k, half the
 xccp    comp Y    cap_cmim w=28u l=28u                         ; 1.2 pF: 66 deg at the fastest crossing, 1.7% at 1 MHz
 xccn    comp ng   cap_cmim w=28u l=28u                         ; same on the NMOS gate, so Y and ng move together
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-xcw1 fp   AVSS cparasitic c=15f                                 ; folding nodes, short
-xcw2 fn   AVSS cparasitic c=15f
-xcw3 tail AVSS cparasitic c=20f                                 ; common-centroid pair routing
-xcw4 dn   AVSS cparasitic c=15f
-xcw5 Y    AVSS cparasitic c=30f                                 ; gate bus to the PMOS devices
-xcw6 ng   AVSS cparasitic c=30f                                 ; gate bus to the NMOS devices
-xcw7 X    AVSS cparasitic c=30f                                 ; X to the ladder top
-xcw8 Z    AVSS cparasitic c=30f                                 ; Z to the IOUT pin
-xcw9 comp AVSS cparasitic c=20f                                 ; compensation node
-
 .ends excite_core

@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure met while the first transistor-level driver was built, with its cause and fix. Figures are from single ngspice runs made while designing, at typical (tt, 3.3 V, 27 C) unless another corner is named. Those scratch decks were not kept; the figures of the finished design are in the README.
+Each failure met while the driver was built and then made stable over the swing, with its cause and fix. Figures are from single ngspice runs made while designing, on the schematic, at typical (tt, 3.3 V, 27 C) unless another corner is named. Those scratch decks were not kept; the figures of the finished design are in the README.
 
 ## 1. VBN at 0 V on the first operating point
 
@@ -29,3 +29,19 @@ With two 20 nF electrodes and no DC path, IOUT stood 0.54 V below VREF after 60 
 ## 7. The hold bench ran for 7.6 minutes
 
 The 60 ms transient of the hold bench ran with a 50 ns step limit throughout. A PWL breakpoint at the start of the sine and a 20 us limit bring it to 8 s. The amplitude then reads within 0.3% of the 50 ns run, which is well inside the row's 15%.
+
+## 8. Phase margin of 13.8 deg at the negative peak (first driver)
+
+With VIN held 200 mV below VREF, the first driver's floating NMOS fell from 4.9 to 0.78 uA at typical, code 31, and the margin fell to 26.7 deg (13.8 deg at slow_cold). The floating pair carried the signal from Y to the NMOS gate, and it ran at 0.07 V of overdrive, so the 55 mV that the NMOS output device's V_GS gains at the peak turned its NMOS side off and raised the gain from Y to ng fourfold. The loop bench had held VIN at VREF, so no row saw it. The fix took the three attempts below; the loop bench now runs at vin_dc of -0.2, 0 and +0.2 V.
+
+## 9. Loop attempt 1: gain shelf above the Miller corner
+
+The output branch of the folded cascode was split so that its PMOS cascode drives Y and its NMOS cascode drives ng, with the floating pair between them (both gates take the OTA's current directly). The Miller capacitor moved off X onto comp, the drain of a copy of the output stage at a third of its size driving three times the ladder (35.6 kOhm), with 0.94 pF and 2 kOhm to each gate. The margin came out at 19.5 deg at typical, code 31, vin_dc -0.2 V, with the crossover at 18.8 MHz, and the floating NMOS still fell to 0.79 uA. Above the Miller corner comp is tied to the gates through the capacitors, so the copy loads the gates with its transconductance, about 100 uS, and the loop gain flattens at gm1 times the stage's gain over that, about 12 dB, instead of falling through unity.
+
+## 10. Loop attempt 2: floating pair in strong inversion, shelf left
+
+The floating pair was narrowed to 0.45 to 0.5 V of overdrive (NMOS 1/2.6 um, PMOS 2/1.6 um in an n-well on its source), with references of the same density and no cascode on the NMOS reference source, which leaves the diode stack 0.5 V at 3.0 V. The pair then stayed between 3.1 and 6.4 uA of its 4.8 uA over the swing at slow_cold, code 0, but the margin was 12.8 to 15.5 deg at slow_cold, code 31, with the crossover near 19 MHz, because the shelf of attempt 1 was still there.
+
+## 11. Loop attempt 3: copy at twice the output stage
+
+The copy was made twice the output stage, into 5.94 kOhm (half the ladder), so that its load on the gates above the Miller corner exceeds gm1 times the stage's gain and the shelf sits below unity. With 1.2 pF to each gate the margin is 66.6 deg and the gain margin 14.6 dB at the fastest crossing (ff, -20 C, 3.0 V, MIM bcs, rppd wcs, IBIAS 12 uA, code 31), and the amplitude error is 1.73% at 1 MHz at typical. Capacitors of 1.0 and 0.86 pF gave 61.4 and 55.8 deg there with 1.09% and 0.60% at 1 MHz, so 1.2 pF was kept for the extracted layout's margin. These figures are single ngspice runs of the loop and function benches made while designing, on the schematic; the figures of the finished design are in the README.
