@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------
 *
 * The deck sets code, ramp0 (supply at t=0 as a share of vdd), tramp and ttrim
-* (trim pins rise 10 ns after ttrim), places the DUT, and loads iout to ret.
+* (trim pins rise over 10 ns at ttrim when ramp0 is 0), places the DUT, and
+* loads iout to ret.
 
 .param bit4 = {floor(code/16) - 2*floor(code/32)}
 .param bit3 = {floor(code/8)  - 2*floor(code/16)}
@@ -18,16 +19,21 @@ rref   vref_s vref 10
 vcm    vcm_s  0 dc {vdd/2} pwl(0 {vdd*ramp0/2} {tramp} {vdd/2})
 rcm    vcm_s  ret 100
 
-* bias current, 10 MOhm source
-ibias  0 ibias 10u
+* bias current, 10 MOhm source, ramped with the supply
+* A corner's params are placed after the deck, so a corner that sets ibias_a
+* overrides this default.
+.param ibias_a = 10u
+ibias  0 ibias dc {ibias_a} pwl(0 {ibias_a*ramp0} {tramp} {ibias_a})
 rbias  ibias 0 10meg
 
 * trim pins, 1 kOhm and 10 ns edges
-vt4    trim4_s 0 dc {vdd*bit4} pwl(0 0 {ttrim} 0 {ttrim+10n} {vdd*bit4})
-vt3    trim3_s 0 dc {vdd*bit3} pwl(0 0 {ttrim} 0 {ttrim+10n} {vdd*bit3})
-vt2    trim2_s 0 dc {vdd*bit2} pwl(0 0 {ttrim} 0 {ttrim+10n} {vdd*bit2})
-vt1    trim1_s 0 dc {vdd*bit1} pwl(0 0 {ttrim} 0 {ttrim+10n} {vdd*bit1})
-vt0    trim0_s 0 dc {vdd*bit0} pwl(0 0 {ttrim} 0 {ttrim+10n} {vdd*bit0})
+* Where the supply does not ramp the pins start at the code, because a
+* transient operating point takes each PWL at t = 0.
+vt4    trim4_s 0 dc {vdd*bit4} pwl(0 {vdd*bit4*ramp0} {ttrim} {vdd*bit4*ramp0} {ttrim+10n} {vdd*bit4})
+vt3    trim3_s 0 dc {vdd*bit3} pwl(0 {vdd*bit3*ramp0} {ttrim} {vdd*bit3*ramp0} {ttrim+10n} {vdd*bit3})
+vt2    trim2_s 0 dc {vdd*bit2} pwl(0 {vdd*bit2*ramp0} {ttrim} {vdd*bit2*ramp0} {ttrim+10n} {vdd*bit2})
+vt1    trim1_s 0 dc {vdd*bit1} pwl(0 {vdd*bit1*ramp0} {ttrim} {vdd*bit1*ramp0} {ttrim+10n} {vdd*bit1})
+vt0    trim0_s 0 dc {vdd*bit0} pwl(0 {vdd*bit0*ramp0} {ttrim} {vdd*bit0*ramp0} {ttrim+10n} {vdd*bit0})
 rt4    trim4_s trim4 1k
 rt3    trim3_s trim3 1k
 rt2    trim2_s trim2 1k

@@ -45,3 +45,7 @@ The floating pair was narrowed to 0.45 to 0.5 V of overdrive (NMOS 1/2.6 um, PMO
 ## 11. Loop attempt 3: copy at twice the output stage
 
 The copy was made twice the output stage, into 5.94 kOhm (half the ladder), so that its load on the gates above the Miller corner exceeds gm1 times the stage's gain and the shelf sits below unity. With 1.2 pF to each gate the margin is 66.6 deg and the gain margin 14.6 dB at the fastest crossing (ff, -20 C, 3.0 V, MIM bcs, rppd wcs, IBIAS 12 uA, code 31), and the amplitude error is 1.73% at 1 MHz at typical. Capacitors of 1.0 and 0.86 pF gave 61.4 and 55.8 deg there with 1.09% and 0.60% at 1 MHz, so 1.2 pF was kept for the extracted layout's margin. These figures are single ngspice runs of the loop and function benches made while designing, on the schematic; the figures of the finished design are in the README.
+
+## 12. Loop bench judged code 0 when the operating point failed
+
+At the fastest crossing, code 31, vin_dc 0, gmin and source stepping both failed, and ngspice fell back to a transient operating point, which takes each source's PWL value at t = 0. The trim pins' PWL started at 0 V, so the AC analysis ran at code 0 and printed 74.8 deg under the label of code 31, whose own margin is 66.6 deg. The trim pins' PWL now starts at the code's level wherever the supply does not ramp, and the loop bench checks the trim pins at its operating point and fails when they do not hold the code.
