@@ -8,8 +8,9 @@ cirque-excite design review record
 The plan was reviewed before design work, and the findings below were fixed in
 it. The first fourteen come from that review, the last two from a second
 reading of the plan. Each row names the test or run that covers the case now.
-All figures are from the schematic, in the CI run of 2026-12-22 unless another
-run is named.
+Figures are from the CI run of 2026-12-23 (section 6 of the README), on the
+extracted core with the bias block and the ladder as schematics, unless
+another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +27,12 @@ run is named.
        tap's own resistance and the switch capacitance were left out of the
        pole budget.
      - serious
-     - Nulling rppd resistor (10 kOhm) in series with the Miller capacitor,
-       poles taken from simulation with the real tap tree. See section 2 for
-       the compensation as built.
-     - Locked row phase_margin at codes 0, 16 and 31 at every corner: worst
-       56.8 deg at fast_hot, code 31. The fastest-case crossing run is not run
-       yet (signoff/pending, crossings).
+     - Miller capacitors on a copy of the output stage, so the loop has no
+       Miller zero, with the poles taken from simulation with the real tap
+       tree (section 2).
+     - Locked row phase_margin at codes 0, 16 and 31 and vin_dc -0.2, 0 and
+       +0.2 V at every corner: worst 72.2 deg. Fastest-case crossing: 65.3
+       deg (section 4).
    * - 2
      - A plain voltage break between SENSE (up to 10 kOhm) and the OTA input
        reads the margin 6 to 15 deg high.
@@ -47,24 +48,25 @@ run is named.
      - zout_1meg names the extracted core, but only a configuration of kind
        models exists, so the row would be judged on the schematic.
      - serious
-     - excite_core gets its own configuration of kind analog when it is drawn.
-       Until then the zout rows are met on the schematic only.
-     - signoff/pending (excite_core). zout_1meg is 195 kOhm on the schematic
-       at fast_hot.
+     - excite_core is drawn and has its own configuration of kind analog,
+       and the models configuration simulates its extracted layout.
+     - zout_1meg_core in signoff/excite_core.toml (DRC, LVS, extraction):
+       195 kOhm at fast_hot. zout_1meg in the models configuration: 195
+       kOhm.
    * - 4
      - DC output current: sinks referred through a low gm1 give 45% odds that
        one of 30 draws fails.
      - serious
      - Input pair and sinks at W*L of 200 um2, sinks degenerated to gm/I of
        4.6, gm1 near 130 uS, replicas at W*L of 100 um2 or more.
-     - Locked row dc_output_current, 10 samples at each corner: worst 0.42 uA
-       at slow_cold.
+     - Locked row dc_output_current, 10 samples at each corner: worst 0.51 uA
+       at fast_hot. Mismatch run of 100 samples (section 5).
    * - 5
      - The worst loop case (high gm1, high rppd, low MIM, IBIAS +20%, code 31)
        is at no locked corner.
      - serious
      - Crossing runs outside CI before the corners close.
-     - Not run yet, listed in signoff/pending (crossings).
+     - Crossing runs of section 4 (``make crossing``).
    * - 6
      - The trim procedure accepts a reading taken at the wrong code and trims
        the part 20% off.
@@ -77,60 +79,60 @@ run is named.
      - serious
      - Common-source class-AB output devices with a floating class-AB
        control, cascoded replicas at Z.
-     - DC sweep of X's range at slow_cold, 3.0 V, code 0, run once outside CI
-       (``make crossing``, 2026-12-22): with VIN 250 mV either side of VREF, X
-       spans -0.372 to +0.370 V about VREF, SENSE tracks VIN within 0.62 mV
-       and the OTA tail keeps 0.41 V of V_SD. Function and trim rows at
+     - Project rows x_range and tail_headroom at slow_cold, 3.0 V, code 0:
+       with VIN 250 mV either side of VREF, X reaches 0.370 V either side of
+       VREF and the OTA tail keeps 0.41 V of V_SD. Function and trim rows at
        slow_cold are met.
    * - 8
      - Switches in the current path move R_SEL by 1.3% over supply.
      - serious
      - Kelvin sensing at the selected tap through a tree that carries no
        current.
-     - Locked row amplitude_trimmed at 3.0 and 3.6 V: worst 0.61%.
+     - Locked row amplitude_trimmed at 3.0 and 3.6 V: worst 0.69%.
    * - 9
      - A Miller capacitor's current at X is not copied to Z, so 3 to 4 pF
        would cost about 17% at 1 MHz.
      - serious
-     - One Miller capacitor, sized for the margin only. It came to 1.73 pF,
-       not 0.6 pF (section 2).
-     - Locked rows function_typical (2.82% at 1 MHz, typical) and
-       function_corners (11.3%); stretch row flatness (0.35 dB).
+     - The Miller capacitors hang on a copy of the output stage, so their
+       current never reaches X (section 2).
+     - Locked rows function_typical (1.71% at 1 MHz, typical) and
+       function_corners (9.2%); stretch row flatness (0.13 dB).
    * - 10
      - OTA input pair with its well on AVDD loses 0.1 V of tail headroom at
        3.0 V, ss, -20 C.
      - minor
      - The pair has its own n-well tied to the tail.
-     - X-range sweep at slow_cold: tail V_SD at least 0.41 V with VIN at
-       VREF + 250 mV.
+     - Project row tail_headroom at slow_cold: 0.41 V with VIN at VREF +
+       250 mV.
    * - 11
      - rppd contact heads make a 2 um unit about -144 ppm/K, and rhigh would
        make it worse.
      - minor
      - Unit width 3.6 um, length 1.465 um, for 125 Ohm and a flat
        coefficient. No rsil or rhigh was needed.
-     - benches/ladder.sp (``signoff sim ... ladder``): -0.6, +13 and -17
-       ppm/K at the three corners. Locked row amplitude_trimmed at -20 and
-       85 C.
+     - Project row ladder_tc: -0.6, +13.0 and -16.8 ppm/K at the three
+       corners. Locked row amplitude_trimmed at -20 and 85 C.
    * - 12
      - Cascode biases set for I_Q leave the output cascodes in triode at 2.8
        I_Q.
      - minor
      - Wide output cascodes and cascode gates about 0.5 V from the rails, so
        the output devices keep about 0.5 V of V_DS at rest.
-     - X-range sweep at slow_cold, code 0 (28.7 uA at IOUT). The
-       thd row at code 0 is not run yet (crossings).
+     - Project row x_range at slow_cold, code 0. Device saturation over the
+       swing and the compliance range was checked in the review of section
+       3.1.
    * - 13
      - Loop gain at 2 and 3 MHz is only 3 to 5, so THD rests on the stage's
        own linearity.
      - minor
      - I_Q raised to 30 uA, chosen from the thd and dc benches together.
-     - Locked row thd_1meg at every corner: worst -42.0 dBc at slow_cold.
+     - Locked row thd_1meg at every corner: worst -52.9 dBc at fast_hot.
+       Crossing runs: -48.4 dBc at IBIAS 8 uA (section 4).
    * - 14
      - CI time of the trim bench, 240 transients.
      - minor
      - One ngspice process a trim point, a 25 us transient at 100 kHz.
-     - README, section 5: time of one trim run and of the whole CI run.
+     - README, section 6: time of the whole CI run.
    * - 15
      - Electrodes that block DC: 0.2 uA of DC output current into 10 nF walks
        IOUT out of compliance in about 25 ms, and every locked row misses it
@@ -139,8 +141,8 @@ run is named.
      - 300 kOhm of rhigh from IOUT to VREF in the top level. Without it IOUT
        stood 0.54 V below VREF after 60 ms at typical with no mismatch; with
        it, 0.03 V.
-     - Project rows hold_offset (0.17 V at most, 10 samples a corner) and
-       hold_amplitude (9.5% at most), bench hold.
+     - Project rows hold_offset (0.20 V at most, 10 samples a corner) and
+       hold_amplitude (9.1% at most), bench hold.
    * - 16
      - THD judged at code 16, where a slow part delivers less than 20 uA, is
        1.5 to 2 dB kinder than at the trimmed code.
@@ -152,21 +154,697 @@ run is named.
 2. Changes to the plan made during design
 =========================================
 
-Three choices differ from the plan. They were made from simulation and have
-not been through an independent review.
+The driver departs from the plan in its class-AB control and its
+compensation. The first build's departures were reviewed in section 3 (B1 to
+B6). The second build, which fixes them, was reviewed again by one reviewer
+who had only the specification, the plan, the earlier review and the project;
+that review is in section 3.1.
 
-The compensation is one Miller capacitor of 1.73 pF from X to the PMOS gate
-(Y) through 10 kOhm, and none to the NMOS gate. X is loaded by the ladder
-alone, so the output stage gains only about 3, and the planned 0.6 pF in two
-capacitors gave 27 deg of margin. A grounded capacitor at Y gave 63 deg but
-5.5% THD, because the OTA then supplies the capacitor's current. The switch
-tree's capacitance also draws current at X that the replicas copy, so the tree
-switches are small (2/3 um) and the tree's resistance is about 8 kOhm at
-typical, above the plan's budget of 5 kOhm.
+The folded cascode's output branch runs from the PMOS mirror into Y (the PMOS
+output gate), through the floating class-AB pair, into ng (the NMOS output
+gate) and down the NMOS cascode, so each output gate takes the OTA's current
+directly. The first build drove Y alone and reached ng only through the
+floating pair, whose gain rose fourfold when it starved. The floating pair
+runs at 0.45 to 0.5 V of overdrive, with its PMOS in an n-well on its source,
+so neither side leaves strong inversion over the swing.
 
-The OTA's load mirror has W*L of 40 um2, not 200 um2, because the larger mirror
-put a pole at 6 MHz, inside the crossover.
+The compensation is a copy of the output stage at twice its size, whose
+drain node comp drives 5.94 kOhm of rppd to VREF, half the ladder's 11.875
+kOhm, so comp follows X. Two MIM capacitors of 1.2 pF run from comp to Y and
+to ng. Their current never reaches X, so Z does not copy it, and the
+capacitors are sized for margin alone. The copy must load the gates with more
+than gm1 times the output stage's gain above the Miller corner, or the loop
+gain stays above one there; at a third of the output stage it did not (doc/
+failures.md, attempts 1 to 3). There is no nulling resistor, because the
+Miller zero lives on comp and not in the loop from Y to X. VREF then carries
+the copy's current as well as the ladder's, three times the signal current
+in all (83 uA peak at code 0 with rppd at bcs), so its 10 Ohm source adds a
+fixed 0.42% to the untrimmed amplitude, which the trim takes out.
 
-I_Q is 30 uA, not 10 to 20 uA, for THD at the trimmed code, and the floating
-class-AB control runs at 10 uA, because its source-to-sink mismatch flows out
-of the OTA as an input offset.
+The switch tree's capacitance draws current at X that the replicas copy, so
+the tree switches are small (2/3 um) and the tree's resistance is about 8
+kOhm at typical, above the plan's budget of 5 kOhm. The OTA's load mirror has
+W*L of 40 um2, not 200 um2, because the larger mirror put a pole at 6 MHz.
+I_Q is 30 uA, not 10 to 20 uA, for THD at the trimmed code.
+
+3. Findings on the first transistor-level driver
+================================================
+
+The first driver was reviewed again once it was built, with single runs on
+its schematic at the locked corners and at the crossings. Each finding below
+is covered by the test or run named beside it. Figures are from the
+extracted core with the bias block and the ladder as schematics, made by
+``signoff run signoff/cirque_excite.toml`` on 2026-12-22, unless another run
+is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - B1
+     - With VIN held at VREF - 0.2 V the floating NMOS starved (0.78 of
+       4.9 uA) and the margin fell to 13.8 deg at slow_cold, code 31.
+     - serious
+     - Both output gates now take the OTA's current directly (the output
+       branch runs from the PMOS mirror into Y, through the floating pair,
+       into ng and down the NMOS cascode). The floating pair runs at 0.45 to
+       0.5 V of overdrive, with its PMOS in an n-well on its source, so over
+       the swing at slow_cold, code 0, it stays between 3.1 and 6.4 uA of
+       its 4.8 uA (loop bench operating points while designing).
+     - Locked row phase_margin at codes 0, 16, 31 and vin_dc -0.2, 0,
+       +0.2 V: worst 72.2 deg at fast_hot, code 31, vin_dc +0.2 V. Project row gain_margin on the same
+       points: worst 15.1 dB at slow_cold, code 31, vin_dc +0.2 V.
+   * - B2
+     - At rest the margin missed 55 deg at the crossings (40.7 deg at the
+       fastest case), and the nulling zero sat inside the crossover band.
+     - serious
+     - The crossover is set by the Miller capacitors on the compensation
+       copy and gm1, which no longer moves with the output stage's gm, and
+       it sits near 8 MHz at the fastest case. There is no nulling resistor,
+       because the capacitors' current never reaches X, so the Miller zero
+       is not in the loop.
+     - Crossing runs of section 4 at rest and at both peaks.
+   * - B3
+     - The Miller capacitor's current at X was copied to Z, so the capacitor
+       could not grow for margin without failing function_typical.
+     - serious
+     - The capacitors (1.2 pF to Y and to ng) hang on comp, the drain of a
+       copy of the output stage at twice its size into half the ladder's
+       resistance, so comp follows X and the capacitors' current stays off
+       X. At twice the size the copy keeps the loop gain under one above
+       the Miller corner (doc/failures.md, attempts 1 to 3).
+     - Locked rows function_typical (1.71% at 1 MHz) and phase_margin,
+       both on the extracted core.
+   * - B4
+     - THD of -40.8 dBc at slow_cold with IBIAS at 8 uA.
+     - minor
+     - Removed with B1.
+     - Locked row thd_1meg: worst -52.9 dBc at fast_hot. Crossing runs at IBIAS 8 and
+       12 uA (section 4).
+   * - B5
+     - No row judged the X range, the tail's V_SD or the ladder's drift.
+     - minor
+     - Project rows x_range (at least 0.3 V), tail_headroom (at least
+       0.2 V) at slow_cold, and ladder_tc (within 170 ppm/K) at every
+       corner.
+     - CI: x_range 0.370 V, tail_headroom 0.41 V, ladder_tc -16.8 to +13.0 ppm/K.
+   * - B6
+     - IOUT carried a glitch of about 15 uA during the supply ramp.
+     - minor
+     - Not mended. The dc bench now ramps IBIAS with AVDD, which is the
+       worse case (with IBIAS present from the start the glitch is 5.7 uA at
+       most). The glitch comes from the start-up order: the tap tree does not
+       conduct until AVDD nears 1.6 V, so the loop cannot act, and the NMOS
+       output device turns on first. It is kept as the project row
+       powerup_glitch at 20 uA, under the signal peak, and a start-up hold of
+       the output stage stands in signoff/pending.
+     - Project row powerup_glitch: 13.3 uA at slow_cold. Crossing runs:
+       16.4 uA at ss_passives_bcs (section 4).
+
+3.1 Review of the second driver
+-------------------------------
+
+The driver with the class-AB control and compensation of section 2 was
+reviewed by one reviewer who had only the specification, the plan, the
+earlier review and the project, and who ran single points with ``signoff sim``
+on a private copy, mostly on the extracted core. The findings are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - Where the operating point fails to converge, ngspice falls back to a
+       transient operating point, which took the trim pins' PWL at t = 0
+       (0 V), so the loop bench judged code 0 under the label of code 31. At
+       fastest_loop, code 31, VIN at VREF it read 74.8 deg against a true
+       66.6 deg. The stored CI run was not affected.
+     - serious
+     - The trim pins' PWL starts at the code wherever the supply does not
+       ramp, and the loop bench checks the trim pins at its operating point
+       and fails when they do not hold the code (doc/failures.md, failure
+       12). The crossing runs of section 4 were made again.
+     - Loop bench, every run; crossing runs of section 4.
+   * - R2
+     - VREF carries three times the signal current, not the plan's 20 uA:
+       83 uA peak at code 0 with rppd at bcs, so a 10 Ohm source moves the
+       amplitude by 0.42% against 0.14% with the ladder alone.
+     - minor
+     - None in the circuit. The error is fixed for a part, so the trim takes
+       it out, and amplitude_trimmed holds. The pin's current and source
+       impedance are stated in the README and belong in the datasheet.
+     - Locked row amplitude_trimmed (VREF through 10 Ohm in every bench).
+   * - R3
+     - The README and this record still quoted the first build and left
+       placeholders.
+     - minor
+     - Both were brought up to the second build and its CI run.
+     - This record and the README.
+
+The reviewer found these cases sound, on the extracted core unless noted:
+every device stays saturated over VIN +-0.2 V, codes 0 and 31 and IOUT at
+VREF +-0.5 V at seven corners (least margin over V_DSAT 1 to 2 mV for the
+output device, its replica and its copy at ss, 3.0 V, -20 C, IBIAS 8 uA,
+code 0, where they sit at the same point, so the copy error stays under
+12 nA); the floating pair carries 2.2 to 7.7 uA of its 5 uA at every corner
+and code tried; the loop with IOUT at either compliance limit keeps 65.3 deg
+and 13.5 dB; a 10 mV step at the fastest crossing overshoots 5.6% with no late
+ringing, and comp sits within 0.2 to 6.8 mV of X; a 400 mV step on VIN shows
+no slewing; start-up with a 1 us or 10 us supply ramp and with IBIAS 40 us
+late always comes up; THD at codes 0 and 31 is -46.8 to -54.1 dBc at the
+corners tried. A slow supply ramp of 1 ms, a VREF source above 10 Ohm and
+the 1 MHz full-swing THD on the extracted core at every crossing were not
+run by the reviewer.
+
+4. Crossing runs
+================
+
+The crossing runs take the driver past the three locked corners to the cases
+named in finding 5 of section 1 and in findings B2 and B4 of "cirque-excite
+design review of the plan", section "Review of the first transistor-level
+driver". They are run once outside CI by ``make crossing``, which runs the
+benches through ``signoff sim`` at the corners of crossing/crossing.toml and
+writes build/crossing/crossing.csv and build/crossing/summary.txt. Every figure is on the extracted core (the layout
+key of the models configuration, capacitance only), with excite_bias and
+excite_ladder as schematics, and without mismatch.
+
+4.1 Corners
+-----------
+
+IBIAS is the harness parameter ibias_a (10 uA by default), which a corner sets
+through its params. At its default the dc, function (1 MHz), loop (code 31,
+VIN at either peak), thd, trim and xrange benches print the same figures at
+typical, slow_cold and fast_hot as with the former fixed source, to the last
+printed digit. The design has no HBT, so hbt is left at the kit's typical
+except where a locked corner is copied. The crossing corners are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 6 7 7 7 7 7 35
+
+   * - Corner
+     - MOS
+     - AVDD (V)
+     - Temp (C)
+     - rppd
+     - MIM
+     - IBIAS (uA)
+     - Case
+   * - slow_cold
+     - ss
+     - 3.0
+     - -20
+     - wcs
+     - wcs
+     - 10
+     - slow and cold, the locked corner
+   * - ff_hot_3v0
+     - ff
+     - 3.0
+     - 85
+     - bcs
+     - bcs
+     - 10
+     - fast and hot at the low supply
+   * - ff_cold_3v0
+     - ff
+     - 3.0
+     - -20
+     - bcs
+     - bcs
+     - 10
+     - fast and cold, low supply
+   * - ff_cold_3v6
+     - ff
+     - 3.6
+     - -20
+     - bcs
+     - bcs
+     - 10
+     - fast and cold, high supply
+   * - ff_mim_bcs_rppd_wcs
+     - ff
+     - 3.0
+     - -20
+     - wcs
+     - bcs
+     - 10
+     - MIM against rppd, fast MOS
+   * - tt_mim_bcs_rppd_wcs
+     - tt
+     - 3.0
+     - -20
+     - wcs
+     - bcs
+     - 10
+     - MIM against rppd, typical MOS
+   * - ss_passives_bcs
+     - ss
+     - 3.0
+     - -20
+     - bcs
+     - bcs
+     - 10
+     - fast passives against slow MOS
+   * - ff_passives_wcs
+     - ff
+     - 3.0
+     - -20
+     - wcs
+     - wcs
+     - 10
+     - slow passives against fast MOS
+   * - slow_cold_ibias_8u
+     - ss
+     - 3.0
+     - -20
+     - wcs
+     - wcs
+     - 8
+     - IBIAS -20% at slow_cold
+   * - slow_cold_ibias_12u
+     - ss
+     - 3.0
+     - -20
+     - wcs
+     - wcs
+     - 12
+     - IBIAS +20% at slow_cold
+   * - fast_hot_ibias_8u
+     - ff
+     - 3.6
+     - 85
+     - bcs
+     - bcs
+     - 8
+     - IBIAS -20% at fast_hot
+   * - fast_hot_ibias_12u
+     - ff
+     - 3.6
+     - 85
+     - bcs
+     - bcs
+     - 12
+     - IBIAS +20% at fast_hot
+   * - fastest_loop
+     - ff
+     - 3.0
+     - -20
+     - wcs
+     - bcs
+     - 12
+     - fastest loop: high gm1, high rppd, low MIM, IBIAS +20%
+
+The temperature and supply of the four cases of passives against MOS were
+chosen from a sweep of the loop bench at code 31 with VIN at either peak, over
+-20 and 85 C and 3.0 and 3.6 V. In each case -20 C and 3.0 V gave the least
+phase margin (66.5 to 73.4 deg), so every one is run there. The least gain
+margin of that sweep was 13.9 dB, at tt, -20 C and 3.6 V with MIM bcs and rppd
+wcs, about 0.8 dB under the same point at 3.0 V and still above the 10 dB row.
+VIN at VREF, where the crossing runs find the least gain margin of this case,
+was not in that sweep.
+
+4.2 Results
+-----------
+
+At every crossing corner the loop bench runs at codes 0 and 31 with vin_dc at
+-0.2, 0 and +0.2 V, the function bench at 100 kHz and 1 MHz, the thd bench
+(production trim, then THD at 1 MHz at the trimmed code) and the dc bench.
+The X-range sweep runs at slow_cold. The table below gives, for each corner,
+the least phase and gain margin over the six loop points with the point where
+each occurs (code, vin_dc), the function error at both frequencies, the supply
+current at 100 kHz, the THD with its trimmed code, the DC output current and
+the power-up glitch. It was made by ``make crossing JOBS=7`` on 2026-12-23,
+seven runs at a time, in 247 s, with IBIAS ramped with AVDD in the dc bench
+and the trim pins starting at their code wherever the supply does not ramp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 8 8 7 9 6 8 7
+
+   * - Corner
+     - PM (deg)
+     - GM (dB)
+     - Error 100 kHz (%)
+     - Error 1 MHz (%)
+     - IDD (uA)
+     - THD (dBc)
+     - Code
+     - IOUT DC (uA)
+     - Glitch (uA)
+   * - slow_cold
+     - 72.3 (31, +0.2)
+     - 15.1 (31, +0.2)
+     - 8.16
+     - 9.23
+     - 215
+     - -54.1
+     - 9
+     - 0.0022
+     - 13.30
+   * - ff_hot_3v0
+     - 70.8 (31, +0.2)
+     - 16.9 (31, +0.2)
+     - 8.56
+     - 7.03
+     - 217
+     - -52.6
+     - 23
+     - 0.0045
+     - 1.82
+   * - ff_cold_3v0
+     - 67.6 (31, +0.2)
+     - 15.4 (31, +0.2)
+     - 8.46
+     - 7.96
+     - 220
+     - -56.5
+     - 23
+     - 0.0036
+     - 4.73
+   * - ff_cold_3v6
+     - 69.1 (31, +0.2)
+     - 15.8 (31, +0.2)
+     - 8.46
+     - 7.91
+     - 224
+     - -56.4
+     - 23
+     - 0.0061
+     - 6.12
+   * - ff_mim_bcs_rppd_wcs
+     - 67.2 (31, +0.2)
+     - 14.8 (31, +0.2)
+     - 8.15
+     - 8.5
+     - 218
+     - -55.7
+     - 9
+     - 0.0028
+     - 4.22
+   * - tt_mim_bcs_rppd_wcs
+     - 66.8 (31, +0.2)
+     - 14.7 (31, +0.2)
+     - 8.15
+     - 8.53
+     - 217
+     - -55.9
+     - 9
+     - 0.0025
+     - 9.31
+   * - ss_passives_bcs
+     - 66.5 (31, +0.2)
+     - 15.3 (31, +0.2)
+     - 8.46
+     - 7.9
+     - 217
+     - -56.5
+     - 23
+     - 0.0028
+     - 16.40
+   * - ff_passives_wcs
+     - 73.4 (31, +0.2)
+     - 15.2 (31, +0.2)
+     - 8.15
+     - 9.13
+     - 218
+     - -54.0
+     - 9
+     - 0.0028
+     - 3.70
+   * - slow_cold_ibias_8u
+     - 74.2 (31, +0.2)
+     - 16.0 (31, +0.2)
+     - 8.16
+     - 9.95
+     - 174
+     - -48.9
+     - 9
+     - 0.0025
+     - 13.80
+   * - slow_cold_ibias_12u
+     - 70.5 (31, +0.2)
+     - 14.5 (31, +0.2)
+     - 8.15
+     - 8.85
+     - 255
+     - -57.1
+     - 9
+     - 0.0021
+     - 11.90
+   * - fast_hot_ibias_8u
+     - 74.2 (31, +0.2)
+     - 18.4 (31, +0.2)
+     - 8.54
+     - 5.64
+     - 180
+     - -48.4
+     - 23
+     - 0.0082
+     - 4.60
+   * - fast_hot_ibias_12u
+     - 70.4 (31, +0.2)
+     - 16.5 (31, +0.2)
+     - 8.56
+     - 7.59
+     - 262
+     - -56.5
+     - 23
+     - 0.0063
+     - 2.23
+   * - fastest_loop
+     - 65.3 (31, +0.2)
+     - 14.1 (31, +0.2)
+     - 8.15
+     - 8.3
+     - 259
+     - -59.8
+     - 9
+     - 0.0026
+     - 2.53
+
+Every run printed its figures. ``signoff sim`` found met, at every crossing
+corner, each row that holds at every corner: phase margin at least 55 deg,
+gain margin at least 10 dB, function_corners at most 15%, thd_1meg at most
+-40 dBc, dc_output_current at most 1 uA and powerup_glitch at most 20 uA.
+function_typical and supply_current hold at the typical corner alone, but
+``signoff sim`` with ``--corner`` applies every row of a bench at the corners
+given, so the function run exits 1 on function_typical's 3% there. The
+untrimmed error of 5.6 to 10% at these corners is the rppd spread that the
+trim takes out. No figure is past the design targets of 60 deg and -45 dBc.
+
+The least phase margin is 65.3 deg at fastest_loop, code 31, VIN at VREF + 0.2
+V, and the least gain margin 14.1 dB at the same point. At rest the least
+phase margin is 66.6 deg, at the same corner. At code 0 every corner keeps at
+least 72.9 deg and 14.8 dB. The least THD margin is at IBIAS 8 uA: -48.4 dBc
+at fast_hot and -48.9 dBc at slow_cold. The power-up glitch is largest at
+ss_passives_bcs (16.4 uA) and at slow_cold with IBIAS at 8 uA (13.8 uA). The
+X-range sweep at slow_cold, code 0, gives x_reach_v 0.370 V (row at least 0.3
+V) and tail_sd_min_v 0.414 V (row at least 0.2 V).
+
+An earlier pass of the same runs, with the trim pins' PWL starting at 0 V, read
+74.8 deg at fastest_loop, code 31, VIN at VREF, where the true figure is 66.6
+deg. That operating point had failed to converge and fell back to a transient
+one, which ran the AC analysis at code 0 (doc/failures.md, failure 12). The
+loop bench now fails when the trim pins do not hold the code.
+
+5. Mismatch run
+===============
+
+The mismatch run draws 100 fixed-seed samples (seeds 1 to 100) at typical and
+at slow_cold, against the 10 that CI runs. It covers dc_output_current (dc
+bench, code 16), amplitude_trimmed (trim bench, at each of the four supply and
+temperature conditions of the locked row) and the phase margin at code 31
+with VIN at VREF - 0.2 V. The loop row has no samples, so the last is the row
+phase_margin_mismatch of crossing/mismatch.toml. Figures are on the extracted
+core, with excite_bias and excite_ladder as schematics. The runs were made by
+``make mismatch JOBS=4`` on 2026-12-23 and took 3846 s, of which the trim bench
+took 3220 s with four runs at once (dc 327 s, loop 299 s). The table was then
+written from the runs' own logs by ``tclsh crossing/mismatch.tcl tables``,
+because signoff leaves no value of a row in its values.csv once one of its
+runs has failed.
+
+The table below gives the mean, sigma and worst sample of each figure, with
+the seed of the worst sample in parentheses. DC output current is printed as
+a magnitude, so its mean and sigma are those of abs(IOUT).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 18 8 8 8 12 14 8
+
+   * - Row
+     - Corner
+     - Condition
+     - Samples
+     - Mean
+     - Sigma
+     - Worst (seed)
+     - Limit
+     - Failing
+   * - dc_output_current (uA)
+     - typical
+     - 3.3 V, 27 C
+     - 100
+     - 0.161
+     - 0.123
+     - 0.628 (49)
+     - at most 1
+     - 0
+   * - dc_output_current (uA)
+     - slow_cold
+     - 3.0 V, -20 C
+     - 100
+     - 0.162
+     - 0.126
+     - 0.625 (49)
+     - at most 1
+     - 0
+   * - amplitude_trimmed (%)
+     - typical
+     - 3.0 V, -20 C
+     - 100
+     - 0.171
+     - 0.125
+     - 0.496 (52)
+     - at most 3
+     - 0
+   * - amplitude_trimmed (%)
+     - typical
+     - 3.6 V, -20 C
+     - 99
+     - 0.167
+     - 0.123
+     - 0.487 (52)
+     - at most 3
+     - 1 run failed (seed 81)
+   * - amplitude_trimmed (%)
+     - typical
+     - 3.0 V, 85 C
+     - 100
+     - 0.198
+     - 0.124
+     - 0.506 (69)
+     - at most 3
+     - 0
+   * - amplitude_trimmed (%)
+     - typical
+     - 3.6 V, 85 C
+     - 100
+     - 0.198
+     - 0.123
+     - 0.501 (69)
+     - at most 3
+     - 0
+   * - amplitude_trimmed (%)
+     - slow_cold
+     - 3.0 V, -20 C
+     - 100
+     - 0.207
+     - 0.136
+     - 0.626 (69)
+     - at most 3
+     - 0
+   * - amplitude_trimmed (%)
+     - slow_cold
+     - 3.6 V, -20 C
+     - 100
+     - 0.206
+     - 0.134
+     - 0.618 (69)
+     - at most 3
+     - 0
+   * - amplitude_trimmed (%)
+     - slow_cold
+     - 3.0 V, 85 C
+     - 100
+     - 0.379
+     - 0.170
+     - 0.771 (69)
+     - at most 3
+     - 0
+   * - amplitude_trimmed (%)
+     - slow_cold
+     - 3.6 V, 85 C
+     - 99
+     - 0.384
+     - 0.168
+     - 0.766 (69)
+     - at most 3
+     - 1 run failed (seed 45)
+   * - untrimmed_spread (%)
+     - typical
+     - reading at 3.3 V, 27 C
+     - 100
+     - -1.25
+     - 0.189
+     - -1.66 (69)
+     - reported
+     - none
+   * - untrimmed_spread (%)
+     - slow_cold
+     - reading at 3.3 V, 27 C
+     - 100
+     - -8.86
+     - 0.172
+     - -9.23 (69)
+     - reported
+     - none
+   * - phase_margin_mismatch (deg)
+     - typical
+     - code 31, VREF - 0.2 V
+     - 100
+     - 74.4
+     - 0.193
+     - 73.8 (54)
+     - at least 55
+     - 0
+   * - phase_margin_mismatch (deg)
+     - slow_cold
+     - code 31, VREF - 0.2 V
+     - 100
+     - 76.2
+     - 0.207
+     - 75.5 (54)
+     - at least 55
+     - 0
+
+No sample that gave a figure misses its row, and every phase margin sample is
+above the 60 deg design target. The untrimmed reading is taken at 27 C and
+3.3 V, so it is the same in all four runs of a sample.
+
+Two of the 800 trim runs failed and gave no figure, so the run as a whole
+fails. Both failed in the transient at the condition, after the reference
+reading and the trim had passed, and both failed again in the same way when
+run alone with the same header and netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 8 18 46
+
+   * - Corner
+     - Condition
+     - Seed
+     - Reading, trimmed code
+     - ngspice message
+   * - typical
+     - 3.6 V, -20 C
+     - 81
+     - 19.6976 uA, code 15
+     - Error: Transient op failed, timestep too small
+   * - slow_cold
+     - 3.6 V, 85 C
+     - 45
+     - 18.2542 uA, code 9
+     - doAnalyses: TRAN: Timestep too small; time = 1e-10, timestep =
+       3.125e-20: trouble with node "vref"

@@ -2,72 +2,89 @@
 
 cirque-excite is a trimmed excitation current driver hard macro in IHP SG13G2 for the bioimpedance channel of a wearable body-composition chip. A 200 mV peak sine on VIN about the mid-rail reference VREF leaves IOUT as a 20 µA peak current, with a high output impedance up to the top of the beta-dispersion band. The amplitude is set by a 5-bit rppd trim ladder, trimmed once on the tester. All devices are sg13_hv MOS, rppd, rhigh and cap_cmim from the kit, on one 3.0 to 3.6 V supply from -20 to 85 C.
 
-The driver is a second-generation current conveyor (CCII) whose conveyed Z output is IOUT. A folded-cascode OTA forces the voltage at the selected ladder tap to VIN, so the current in the ladder below the tap is (VIN - VREF) / R_SEL. The CCII's class-AB output devices supply that current at X, and cascoded replicas on the same gates copy it to Z. The tap is sensed through a transmission-gate tree that carries no current (Kelvin sensing), so the switches' resistance does not enter the amplitude.
+The driver is a second-generation current conveyor (CCII) whose conveyed Z output is IOUT. A folded-cascode OTA forces the voltage at the selected ladder tap to VIN, so the current in the ladder below the tap is (VIN - VREF) / R_SEL. The CCII's class-AB output devices supply that current at X, and cascoded replicas on the same gates copy it to Z. Both output gates take the OTA's output current directly, with a floating class-AB pair between them that stays in strong inversion over the whole swing. The loop is compensated by Miller capacitors on a copy of the output stage that drives its own rppd load to VREF, so no compensation current flows into X or is copied to IOUT. The tap is sensed through a transmission-gate tree that carries no current (Kelvin sensing), so the switches' resistance does not enter the amplitude.
 
 ## 1. Block diagram
 
+The OTA and the CCII are drawn as one cell, excite_core. The bias block and the ladder are schematics. VREF returns both the ladder's current and the compensation copy's, about three times the signal current (83 µA peak at code 0 with rppd at its low corner), so it needs a source of 10 Ohm or less. The fixed error that such a source adds is taken out by the trim.
+
 ```
-             +--------------+   Y   +---------------------+   Z
-  VIN ------>| INP          |------>| excite_ccii         |------> IOUT
-             |  excite_ota  |       |  class-AB control   |
-      +----->| INN          |       |  output devices     |
-      |      +--------------+       +----------+----------+
-      |                                        | X
-      |      +---------------------------------+---------+
+             +------------------------------------------+   Z
+  VIN ------>| INP            excite_core               |------> IOUT
+             |  folded-cascode OTA -> Y, ng              |
+      +----->| INN  class-AB control, output devices     |
+      |      |      compensation copy -> REF             |
+      |      +-------------------+-----------------------+
+      |                          | X
+      |      +-------------------+-----------------------+
       +------| SENSE    excite_ladder          TOP        |
              |  tap tree <- TRIM4..TRIM0                  |
              |                                 REF -------+------ VREF
              +--------------------------------------------+
-  IBIAS ---> excite_bias ---> VBP VCP VCN VBN (OTA and CCII)
+  IBIAS ---> excite_bias ---> VBP VCP VCN VBN (core)
 ```
 
 ## 2. Results
 
-The table below lists every row of the specification and the project's own rows, worst case over the three corners (typical: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -20 C; fast_hot: ff, 3.6 V, 85 C) and over ten fixed-seed mismatch samples where the row has them. Every figure is from the schematic (no layout is drawn yet) and was made by `signoff run signoff/cirque_excite.toml` in the CI run of 2026-12-22 described in section 5.
+The table below lists every row of the specification and the project's own rows, worst case over the three corners (typical: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -20 C; fast_hot: ff, 3.6 V, 85 C) and over ten fixed-seed mismatch samples where the row has them. Every figure was made by `signoff run signoff/cirque_excite.toml` in the CI run of 2026-12-22 described in section 6, on the extracted layout of excite_core (capacitance only) with excite_bias, excite_ladder and the top level as schematics, except zout_1meg_core, which comes from `signoff run signoff/excite_core.toml` in the same CI run.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| amplitude_trimmed | at most 3 % | 0.61 % | slow_cold, 85 C, 3.0 V |
-| untrimmed_spread (reported) | none | -9.1 to +8.3 % | over corners |
-| zout_1meg (schematic, not the extracted core) | at least 100 kOhm | 195 kOhm | fast_hot |
-| zout_5meg (stretch, schematic) | at least 50 kOhm | 164 kOhm | fast_hot |
-| thd_1meg | at most -40 dBc | -42.0 dBc | slow_cold, trimmed code |
-| phase_margin | at least 55 deg | 56.8 deg | fast_hot, code 31 |
-| dc_output_current | at most 1 µA | 0.42 µA | slow_cold |
-| supply_current | at most 730 µA | 164 µA | typical, 100 kHz |
-| function_typical | at most 3 % | 2.82 % | typical, 1 MHz |
-| function_corners | at most 15 % | 11.3 % | fast_hot, 1 MHz |
+| amplitude_trimmed | at most 3 % | 0.69 % | slow_cold, 85 C, 3.0 V |
+| untrimmed_spread (reported) | none | -9.2 to +8.0 % | over corners |
+| zout_1meg | at least 100 kOhm | 195 kOhm | fast_hot |
+| zout_1meg_core (core configuration) | at least 100 kOhm | 195 kOhm | fast_hot |
+| zout_5meg (stretch) | at least 50 kOhm | 173 kOhm | fast_hot |
+| thd_1meg | at most -40 dBc | -52.9 dBc | fast_hot, trimmed code |
+| phase_margin | at least 55 deg | 72.2 deg | fast_hot, code 31, vin_dc +0.2 V |
+| dc_output_current | at most 1 µA | 0.51 µA | fast_hot |
+| supply_current | at most 730 µA | 218 µA | typical, 100 kHz |
+| function_typical | at most 3 % | 1.71 % | typical, 1 MHz |
+| function_corners | at most 15 % | 9.2 % | slow_cold, 1 MHz |
 | model_agreement | at most 2 % | not built | |
-| flatness (stretch) | at most 0.5 dB | 0.35 dB | slow_cold |
-| hold_offset (project) | at most 0.45 V | 0.17 V | slow_cold |
-| hold_amplitude (project) | at most 15 % | 9.5 % | slow_cold |
+| flatness (stretch) | at most 0.5 dB | 0.13 dB | fast_hot |
+| hold_offset (project) | at most 0.45 V | 0.20 V | slow_cold |
+| hold_amplitude (project) | at most 15 % | 9.1 % | slow_cold |
+| gain_margin (project) | at least 10 dB | 15.1 dB | slow_cold, code 31, vin_dc +0.2 V |
+| x_range (project) | at least 0.3 V | 0.370 V | slow_cold, code 0 |
+| tail_headroom (project) | at least 0.2 V | 0.41 V | slow_cold |
+| ladder_tc (project) | within 170 ppm/K | -16.8 ppm/K | fast_hot |
+| powerup_glitch (project) | at most 20 µA | 13.3 µA | slow_cold, IBIAS ramped with AVDD |
 
-What is not built yet, and every row that is not met, is listed in signoff/pending, which CI prints.
+What is not built yet, and every row that is not met, is listed in signoff/pending, which CI prints. The crossing and mismatch runs made outside CI are recorded in doc/design_review.rst, sections 4 and 5.
 
-## 3. Set-up
+## 3. Layout
+
+excite_core is drawn by layout/excite_core.py from the kit's PCells and measures 92.4 µm by 376.3 µm (34,751 µm²). The input pair, the folding sinks and the load mirror are common-centroid, and each output device is interleaved with its Z replica with dummies at the row ends. Guard rings surround the input pair and both halves of the output stage. `signoff run signoff/excite_core.toml` finds no DRC error, an LVS match of 37 devices and 11 ports, and extracts the capacitance that the models configuration then simulates. The picture below is made by `make picture`.
+
+![excite_core layout](doc/excite_core_layout.png)
+
+## 4. Set-up
 
 Two commands serve day to day.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the main bench (function) at typical and prints its figures |
-| `make test` | runs the tests in tests/ with pytest, then `signoff run` on each configuration in signoff/ |
+| `make test` | runs the tests in tests/ with pytest, builds the layout, then `signoff run` on each configuration in signoff/ |
 
-The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice and the IHP SG13G2 kit under PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows or parts stand in signoff/pending, the run ends `SIGNOFF OPEN`. Further targets are `make generated` (rewrites the generated bench files from their generators) and `make crossing` (the X-range sweep at slow_cold, run outside CI).
+The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice, KLayout and the IHP SG13G2 kit under PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows or parts stand in signoff/pending, the run ends `SIGNOFF OPEN`. Further targets are `make layout` (the GDS and its picture under build/layout), `make picture` (copies the picture to doc/), `make generated` (rewrites the generated bench files from their generators), and `make crossing` and `make mismatch` (the runs outside CI).
 
-## 4. Files
+## 5. Files
 
 The sources are arranged as follows.
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit a block, and the top level cirque_excite |
+| layout/ | the KLayout script that draws excite_core |
 | benches/ | ngspice decks, the Tcl trim and THD bench, the Cole load and its generator |
+| crossing/ | the configurations and Tcl scripts of the crossing and mismatch runs |
 | trim/ | the production trim procedure, excite_trim.py |
-| signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
-| tests/ | pytest tests, their inputs in tests/cases/, the planted fault in tests/faults/ |
-| doc/ | the design review record and the design failures met on the way |
+| signoff/ | the sign-off configurations, the copies of the locked limits, the pending list |
+| tests/ | pytest tests, their inputs in tests/cases/, the planted faults in tests/faults/ |
+| doc/ | the design review record, the design failures met on the way, the layout picture |
 
-## 5. CI
+## 6. CI
 
-.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, then calls `make test`. Both times below were measured on the final CI run of 2026-12-22, in a clean clone with an empty HOME on the 8-core machine. One trim run (reference and condition in one ngspice process, with the repeated reference at typical) took 12.0 s on average and 32.6 s at most, over the 120 runs of the trim bench with eight running at once. The whole of CI took 280 s, of which `make test` took 276 s and the sign-off's spec check 256 s. The run ended `SIGNOFF OPEN`, with model_agreement open as listed in signoff/pending.
+CITEXT
