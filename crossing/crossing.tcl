@@ -183,25 +183,4 @@ puts $fh "Figures past a design target: [llength $misses]"
 foreach record $misses {
     puts $fh "  [join $record {, }]"
 }
-puts $fh ""
-foreach {bench seconds status} $timing {
-    puts $fh "signoff sim $bench: $seconds s, exit $status"
-}
-if {[llength $broken] > 0} {
-    puts $fh ""
-    puts $fh "Runs without figures:"
-    foreach line $broken {
-        puts $fh "  $line"
-    }
-}
-close $fh
-
-set fh [open [file join $out summary.txt] r]
-puts [read $fh]
-close $fh
-
-if {[llength $broken] > 0} {
-    puts stderr "crossing: [llength $broken] runs lack figures"
-    exit 1
-}
-exit 0
+finish_summary $fh [file join $out summary.txt] $timing $broken crossing runs

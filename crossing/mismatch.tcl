@@ -201,25 +201,4 @@ puts $fh "Samples short of the design target: [llength $failures]"
 foreach record $failures {
     puts $fh "  [join $record {, }]"
 }
-puts $fh ""
-foreach {bench seconds status} $timing {
-    puts $fh "signoff sim $bench: $seconds s, exit $status"
-}
-if {[llength $broken] > 0} {
-    puts $fh ""
-    puts $fh "Runs without figures:"
-    foreach line $broken {
-        puts $fh "  $line"
-    }
-}
-close $fh
-
-set fh [open [file join $out summary.txt] r]
-puts [read $fh]
-close $fh
-
-if {[llength $broken] > 0} {
-    puts stderr "mismatch: [llength $broken] groups lack figures"
-    exit 1
-}
-exit 0
+finish_summary $fh [file join $out summary.txt] $timing $broken mismatch groups

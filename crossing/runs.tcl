@@ -44,3 +44,30 @@ proc verdicts {log} {
     close $fh
     return $lines
 }
+
+# Closes the summary with the run times and the runs that gave no figures,
+# prints it, and exits non-zero when any run gave none.
+proc finish_summary {fh path timing broken tool what} {
+    puts $fh ""
+    foreach {bench seconds status} $timing {
+        puts $fh "signoff sim $bench: $seconds s, exit $status"
+    }
+    if {[llength $broken] > 0} {
+        puts $fh ""
+        puts $fh "Runs without figures:"
+        foreach line $broken {
+            puts $fh "  $line"
+        }
+    }
+    close $fh
+
+    set fh [open $path r]
+    puts [read $fh]
+    close $fh
+
+    if {[llength $broken] > 0} {
+        puts stderr "$tool: [llength $broken] $what lack figures"
+        exit 1
+    }
+    exit 0
+}

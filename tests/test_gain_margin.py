@@ -2,47 +2,21 @@
 # test_gain_margin.py   Known-answer checks of the fragment's gain margin
 # ----------------------------------------------------------------------------
 
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-REPOSITORY = Path(__file__).resolve().parents[1]
+from tian_deck import REPOSITORY, run_loop_deck
+
 CASES = REPOSITORY / "tests" / "cases"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 def run_deck(folder: Path, deck: str, gain: str | None = None):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-
     text = (CASES / deck).read_text()
     if gain is not None:
         assert text.count(".param a0 = 2") == 1
         text = text.replace(".param a0 = 2", f".param a0 = {gain}")
-    (folder / "loop.sp").write_text(text)
-
-    # the deck is copied out of the repository, so only sourcepath finds the fragment
-    (folder / ".spiceinit").write_text(f"setcs sourcepath = ( $sourcepath '{REPOSITORY}' )\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-
-    result = subprocess.run(
-        [ngspice, "-b", "loop.sp"],
-        cwd=folder,
-        env=environment,
-        capture_output=True,
-        text=True,
-        timeout=30,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result, figures
+    return run_loop_deck(folder, text)
 
 
 # hand values from the header of gain_known.sp

@@ -2,47 +2,20 @@
 # test_loop_margin.py   Known-answer checks of the double-injection fragment
 # ----------------------------------------------------------------------------
 
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-REPOSITORY = Path(__file__).resolve().parents[1]
+from tian_deck import REPOSITORY, run_loop_deck
+
 DECK = REPOSITORY / "tests" / "cases" / "loop_known.sp"
 GAIN_LINE = ".param gm_int = 60u"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 def run_deck(folder: Path, gm_int: str, sourcepath: bool = True):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-
     text = DECK.read_text()
     assert text.count(GAIN_LINE) == 1
-    (folder / "loop.sp").write_text(text.replace(GAIN_LINE, f".param gm_int = {gm_int}"))
-
-    # The deck is copied out of the repository, so only sourcepath can find the fragment
-    if sourcepath:
-        (folder / ".spiceinit").write_text(f"setcs sourcepath = ( $sourcepath '{REPOSITORY}' )\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-
-    result = subprocess.run(
-        [ngspice, "-b", "loop.sp"],
-        cwd=folder,
-        env=environment,
-        capture_output=True,
-        text=True,
-        timeout=30,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result, figures
+    return run_loop_deck(folder, text.replace(GAIN_LINE, f".param gm_int = {gm_int}"), sourcepath)
 
 
 # hand values from the header of loop_known.sp
