@@ -190,12 +190,13 @@ I_Q is 30 uA, not 10 to 20 uA, for THD at the trimmed code.
 3. Findings on the first transistor-level driver
 ================================================
 
-The first driver was reviewed again once it was built, with single runs on
-its schematic at the locked corners and at the crossings. Each finding below
-is covered by the test or run named beside it. Figures are from the
-extracted core with the bias block and the ladder as schematics, made by
-``signoff run signoff/cirque_excite.toml`` on 2026-12-22, unless another run
-is named.
+The first driver was reviewed once it was built, with single runs on its
+schematic at the locked corners and at the crossings. The findings are those
+of "cirque-excite design review of the plan", section "Review of the first
+transistor-level driver", and each is covered now by the test or run named
+beside it. Figures are from the CI run of 2026-12-23, on the extracted core
+with the bias block and the ladder as schematics, unless another run is
+named.
 
 .. list-table::
    :header-rows: 1
@@ -217,8 +218,10 @@ is named.
        the swing at slow_cold, code 0, it stays between 3.1 and 6.4 uA of
        its 4.8 uA (loop bench operating points while designing).
      - Locked row phase_margin at codes 0, 16, 31 and vin_dc -0.2, 0,
-       +0.2 V: worst 72.2 deg at fast_hot, code 31, vin_dc +0.2 V. Project row gain_margin on the same
-       points: worst 15.1 dB at slow_cold, code 31, vin_dc +0.2 V.
+       +0.2 V: worst 72.2 deg at fast_hot, code 31, vin_dc +0.2 V. Project
+       row gain_margin on the same points: worst 15.1 dB at slow_cold, code
+       31, vin_dc +0.2 V. Mismatch run at code 31, vin_dc -0.2 V: 73.8 deg
+       at worst (section 5).
    * - B2
      - At rest the margin missed 55 deg at the crossings (40.7 deg at the
        fastest case), and the nulling zero sat inside the crossover band.
@@ -244,15 +247,16 @@ is named.
      - THD of -40.8 dBc at slow_cold with IBIAS at 8 uA.
      - minor
      - Removed with B1.
-     - Locked row thd_1meg: worst -52.9 dBc at fast_hot. Crossing runs at IBIAS 8 and
-       12 uA (section 4).
+     - Locked row thd_1meg: worst -52.9 dBc at fast_hot. Crossing runs at
+       IBIAS 8 and 12 uA: -48.4 dBc at worst (section 4).
    * - B5
      - No row judged the X range, the tail's V_SD or the ladder's drift.
      - minor
      - Project rows x_range (at least 0.3 V), tail_headroom (at least
        0.2 V) at slow_cold, and ladder_tc (within 170 ppm/K) at every
        corner.
-     - CI: x_range 0.370 V, tail_headroom 0.41 V, ladder_tc -16.8 to +13.0 ppm/K.
+     - CI: x_range 0.370 V, tail_headroom 0.41 V, ladder_tc -16.8 to
+       +13.0 ppm/K.
    * - B6
      - IOUT carried a glitch of about 15 uA during the supply ramp.
      - minor
@@ -346,7 +350,8 @@ IBIAS is the harness parameter ibias_a (10 uA by default), which a corner sets
 through its params. At its default the dc, function (1 MHz), loop (code 31,
 VIN at either peak), thd, trim and xrange benches print the same figures at
 typical, slow_cold and fast_hot as with the former fixed source, to the last
-printed digit. The design has no HBT, so hbt is left at the kit's typical
+printed digit. IBIAS was then made to ramp with AVDD in the dc bench, which
+changes its power-up glitch and nothing else it prints. The design has no HBT, so hbt is left at the kit's typical
 except where a locked corner is copied. The crossing corners are listed below.
 
 .. list-table::
@@ -669,11 +674,8 @@ temperature conditions of the locked row) and the phase margin at code 31
 with VIN at VREF - 0.2 V. The loop row has no samples, so the last is the row
 phase_margin_mismatch of crossing/mismatch.toml. Figures are on the extracted
 core, with excite_bias and excite_ladder as schematics. The runs were made by
-``make mismatch JOBS=4`` on 2026-12-23 and took 3846 s, of which the trim bench
-took 3220 s with four runs at once (dc 327 s, loop 299 s). The table was then
-written from the runs' own logs by ``tclsh crossing/mismatch.tcl tables``,
-because signoff leaves no value of a row in its values.csv once one of its
-runs has failed.
+``make mismatch JOBS=7`` on 2026-12-23 and took 2187 s, of which the trim bench
+took 1787 s with seven runs at once (dc 182 s, loop 218 s).
 
 The table below gives the mean, sigma and worst sample of each figure, with
 the seed of the worst sample in parentheses. DC output current is printed as
@@ -681,7 +683,7 @@ a magnitude, so its mean and sigma are those of abs(IOUT).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 10 18 8 8 8 12 14 8
+   :widths: 24 10 20 8 8 8 14
 
    * - Row
      - Corner
@@ -690,161 +692,117 @@ a magnitude, so its mean and sigma are those of abs(IOUT).
      - Mean
      - Sigma
      - Worst (seed)
-     - Limit
-     - Failing
    * - dc_output_current (uA)
      - typical
      - 3.3 V, 27 C
      - 100
-     - 0.161
+     - 0.1614
      - 0.123
-     - 0.628 (49)
-     - at most 1
-     - 0
+     - 0.6283 (49)
    * - dc_output_current (uA)
      - slow_cold
      - 3.0 V, -20 C
      - 100
-     - 0.162
+     - 0.1622
      - 0.126
-     - 0.625 (49)
-     - at most 1
-     - 0
+     - 0.6249 (49)
    * - amplitude_trimmed (%)
      - typical
      - 3.0 V, -20 C
      - 100
-     - 0.171
+     - 0.1707
      - 0.125
      - 0.496 (52)
-     - at most 3
-     - 0
    * - amplitude_trimmed (%)
      - typical
      - 3.6 V, -20 C
-     - 99
-     - 0.167
-     - 0.123
-     - 0.487 (52)
-     - at most 3
-     - 1 run failed (seed 81)
+     - 100
+     - 0.1684
+     - 0.124
+     - 0.4873 (52)
    * - amplitude_trimmed (%)
      - typical
      - 3.0 V, 85 C
      - 100
-     - 0.198
+     - 0.1981
      - 0.124
-     - 0.506 (69)
-     - at most 3
-     - 0
+     - 0.5053 (69)
    * - amplitude_trimmed (%)
      - typical
      - 3.6 V, 85 C
      - 100
-     - 0.198
+     - 0.1982
      - 0.123
-     - 0.501 (69)
-     - at most 3
-     - 0
+     - 0.5006 (69)
    * - amplitude_trimmed (%)
      - slow_cold
      - 3.0 V, -20 C
      - 100
-     - 0.207
+     - 0.2069
      - 0.136
      - 0.626 (69)
-     - at most 3
-     - 0
    * - amplitude_trimmed (%)
      - slow_cold
      - 3.6 V, -20 C
      - 100
      - 0.206
      - 0.134
-     - 0.618 (69)
-     - at most 3
-     - 0
+     - 0.6181 (69)
    * - amplitude_trimmed (%)
      - slow_cold
      - 3.0 V, 85 C
      - 100
-     - 0.379
-     - 0.170
-     - 0.771 (69)
-     - at most 3
-     - 0
+     - 0.3789
+     - 0.17
+     - 0.7707 (69)
    * - amplitude_trimmed (%)
      - slow_cold
      - 3.6 V, 85 C
-     - 99
-     - 0.384
+     - 100
+     - 0.3822
      - 0.168
-     - 0.766 (69)
-     - at most 3
-     - 1 run failed (seed 45)
+     - 0.7659 (69)
    * - untrimmed_spread (%)
      - typical
      - reading at 3.3 V, 27 C
      - 100
-     - -1.25
+     - -1.246
      - 0.189
-     - -1.66 (69)
-     - reported
-     - none
+     - -1.655 (69)
    * - untrimmed_spread (%)
      - slow_cold
      - reading at 3.3 V, 27 C
      - 100
-     - -8.86
+     - -8.862
      - 0.172
-     - -9.23 (69)
-     - reported
-     - none
+     - -9.232 (69)
    * - phase_margin_mismatch (deg)
      - typical
      - code 31, VREF - 0.2 V
      - 100
      - 74.4
      - 0.193
-     - 73.8 (54)
-     - at least 55
-     - 0
+     - 73.79 (54)
    * - phase_margin_mismatch (deg)
      - slow_cold
      - code 31, VREF - 0.2 V
      - 100
-     - 76.2
+     - 76.15
      - 0.207
-     - 75.5 (54)
-     - at least 55
-     - 0
+     - 75.49 (54)
 
-No sample that gave a figure misses its row, and every phase margin sample is
-above the 60 deg design target. The untrimmed reading is taken at 27 C and
-3.3 V, so it is the same in all four runs of a sample.
+``signoff sim`` found every sample within its row: dc_output_current 0.628 uA
+at worst of 1 uA, amplitude_trimmed 0.771% of 3%, and the phase margin 73.8
+deg of 55 deg, above the 60 deg design target as well. The untrimmed reading
+is taken at 27 C and 3.3 V, so it is the same in all four runs of a sample,
+and the table gives it once a corner. Over the 200 samples the DC output
+current has a sigma of about 0.2 uA as a signed value with a mean near zero,
+so 1 uA lies beyond 4 sigma.
 
-Two of the 800 trim runs failed and gave no figure, so the run as a whole
-fails. Both failed in the transient at the condition, after the reference
-reading and the trim had passed, and both failed again in the same way when
-run alone with the same header and netlist.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 16 8 18 46
-
-   * - Corner
-     - Condition
-     - Seed
-     - Reading, trimmed code
-     - ngspice message
-   * - typical
-     - 3.6 V, -20 C
-     - 81
-     - 19.6976 uA, code 15
-     - Error: Transient op failed, timestep too small
-   * - slow_cold
-     - 3.6 V, 85 C
-     - 45
-     - 18.2542 uA, code 9
-     - doAnalyses: TRAN: Timestep too small; time = 1e-10, timestep =
-       3.125e-20: trouble with node "vref"
+An earlier pass of the same run, with the trim pins' PWL starting at 0 V, lost
+two of the 800 trim runs to ngspice ("Transient op failed, timestep too
+small" at typical, 3.6 V, -20 C, seed 81, and "Timestep too small ... trouble
+with node vref" at slow_cold, 3.6 V, 85 C, seed 45), both in the transient at
+the condition after the reference reading and the trim had passed. With the
+trim pins starting at their code both runs give figures (0.34% and 0.24%),
+and the run above has no failed run.
