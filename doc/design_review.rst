@@ -174,8 +174,8 @@ kOhm, so comp follows X. Two MIM capacitors of 1.2 pF run from comp to Y and
 to ng. Their current never reaches X, so Z does not copy it, and the
 capacitors are sized for margin alone. The copy must load the gates with more
 than gm1 times the output stage's gain above the Miller corner, or the loop
-gain stays above one there; at a third of the output stage it did not (doc/
-failures.md, attempts 1 to 3). There is no nulling resistor, because the
+gain stays above one there. At a third of the output stage it did not
+(doc/failures.md, attempts 1 to 3). There is no nulling resistor, because the
 Miller zero lives on comp and not in the loop from Y to X. VREF then carries
 the copy's current as well as the ladder's, three times the signal current
 in all (83 uA peak at code 0 with rppd at bcs), so its 10 Ohm source adds a
