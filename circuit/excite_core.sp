@@ -25,11 +25,11 @@ xmpinn  fn   INN  tail tail sg13_hv_pmos w=100u l=2u ng=10    ; matched to INP s
 xmnsp   fp   VBN  sp   AVSS sg13_hv_nmos w=45u l=4.5u ng=4    ; two unit sinks, W*L 200 um2
 xrsp    sp   AVSS AVSS      rppd w=1u l=19.19u                 ; 5k, gm/I of the sink near 4.6
 xmnsn   fn   VBN  sn   AVSS sg13_hv_nmos w=45u l=4.5u ng=4    ; matched to fp side
-xrsn    sn   AVSS AVSS      rppd w=1u l=19.19u
+xrsn    sn   AVSS AVSS      rppd w=1u l=19.19u                 ; matched to xrsp
 
 * NMOS cascodes
 xmncp   ng   VCN  fp   AVSS sg13_hv_nmos w=10u l=1u ng=2      ; 10 uA, short for speed at the folding node
-xmncn   dn   VCN  fn   AVSS sg13_hv_nmos w=10u l=1u ng=2
+xmncn   dn   VCN  fn   AVSS sg13_hv_nmos w=10u l=1u ng=2      ; matched to xmncp
 
 * PMOS cascode mirror load
 xmpmo   mo   dn   AVDD AVDD sg13_hv_pmos w=20u l=2u ng=2      ; W*L 40 um2: 200 um2 put the mirror pole at 6 MHz, inside crossover
@@ -43,8 +43,8 @@ xmpcd   dn   VCP  md   AVDD sg13_hv_pmos w=20u l=1u ng=2      ; cascode, gate of
 
 * The floating pair and its references run at about 0.5 V of overdrive, so
 * the output gates' swing of up to 0.1 V at the peaks moves the pair's split
-* by about a third and neither side leaves strong inversion. The PMOS pair
-* sits in its own n-well on its source to get that overdrive at 3.0 V.
+* by about a third and neither side leaves strong inversion. The floating
+* PMOS sits in an n-well on its own source to get that overdrive at 3.0 V.
 
 * floating pair, 10 uA of the output branch
 xmnf    Y    vbnab ng  AVSS sg13_hv_nmos w=1u l=2.6u          ; 5 uA at rest, narrow and long for overdrive
