@@ -87,4 +87,4 @@ The sources are arranged as follows.
 
 ## 6. CI
 
-.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, checks that ngspice, KLayout and signoff are on the machine, then calls `make test`. The final CI run of 2026-12-23 was made in a clean clone with an empty HOME on the 8-core machine. It took 407 s in all, of which `make test` took 403 s and the spec check of the models configuration 354 s. pytest gave 115 passed. `signoff run signoff/cirque_excite.toml` ended `SIGNOFF OPEN`, with model_agreement open as listed in signoff/pending, and caught its planted fault (trim_bit_order). `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS`, with DRC, LVS, extraction and zout_1meg_core met and its layout fault (mim_plates) caught by LVS.
+.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, checks that ngspice, KLayout and signoff are on the machine, then calls `make test`. The final CI run of 2026-12-23 was made in a clean clone with an empty HOME on the 8-core machine. It took 381 s in all, of which `make test` took 378 s and the spec check of the models configuration 330 s. pytest gave 115 passed. `signoff run signoff/cirque_excite.toml` ended `SIGNOFF OPEN`, with model_agreement open as listed in signoff/pending, and caught its planted fault (trim_bit_order). `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS`, with DRC, LVS, extraction and zout_1meg_core met and its layout fault (mim_plates) caught by LVS.
