@@ -21,15 +21,8 @@ itian  0 tian_x dc 0 ac 0
 .csparam trim_set4={vdd*bit4} trim_set3={vdd*bit3} trim_set2={vdd*bit2} trim_set1={vdd*bit1} trim_set0={vdd*bit0}
 
 .control
-* A failed operating point falls back to a transient one, which could leave
-* the trim pins at their start, so the pins are checked before the loop runs.
 op
-let trim_err = abs(v(trim4) - trim_set4) + abs(v(trim3) - trim_set3) + abs(v(trim2) - trim_set2)
-let trim_err = trim_err + abs(v(trim1) - trim_set1) + abs(v(trim0) - trim_set0)
-if trim_err > 0.1
-  echo "ERROR loop: the trim pins do not hold the code at the operating point"
-  quit 1
-end
+source benches/trim_check.ctl
 source benches/tian.ctl
 .endc
 .end

@@ -15,6 +15,8 @@
 
 set root [pwd]
 set started [clock milliseconds]
+set bench_name trimmed
+source [file join $root benches command_bench.tcl]
 source [file join $root benches fourier_thd.tcl]
 set mode [lindex $argv 0]
 if {$mode ni {trim thd}} {
@@ -22,16 +24,7 @@ if {$mode ni {trim thd}} {
     exit 2
 }
 
-proc fail {message} {
-    puts stderr "trimmed: $message"
-    exit 1
-}
-
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
+require_environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER}
 set workdir $::env(SIGNOFF_DIR)
 set condition_vdd $::env(SIGNOFF_VDD)
 set condition_temp $::env(SIGNOFF_TEMP)
@@ -39,19 +32,6 @@ foreach value [list $condition_vdd $condition_temp] {
     if {![string is double -strict $value]} {
         fail "condition '$value' is not a number"
     }
-}
-
-# header and cells may come as files or as text
-proc include_lines {value tag} {
-    global workdir
-    if {[file isfile $value]} {
-        return ".include [file normalize $value]"
-    }
-    set path [file join $workdir $tag.sp]
-    set fh [open $path w]
-    puts $fh $value
-    close $fh
-    return ".include $path"
 }
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,204 @@
+// ----------------------------------------------------------------------------
+// tb_cirque_excite.sv   Self-checking testbench of the real-number model
+// ----------------------------------------------------------------------------
+//
+// iverilog -g2012 -I RUN_FOLDER -o tb model/cirque_excite.sv model/tb_cirque_excite.sv
+// vvp -n tb [+code=16] [+freq_hz=1e5] [+rload_ohm=1e3]
+//
+// RUN_FOLDER holds cirque_excite_params.svh, written by benches/model.tcl
+// from the transistor runs of one corner. Three copies of the model run side
+// by side: a 200 mV peak sine at VIN into the load, VIN at VREF with 100 mV
+// peak at 1 MHz forced on IOUT, and VIN at VREF with IOUT at VREF. Each figure
+// is then checked against the model's equations in closed form, and every
+// output sample must be finite.
+
+`timescale 1ns / 1ps
+
+module tb_cirque_excite;
+
+    `include "cirque_excite_params.svh"
+
+    localparam real PI           = 3.14159265358979323846;
+    localparam real STEP_S       = 1.0e-9;
+    localparam real VIN_PEAK_V   = 0.2;
+    localparam real ZOUT_PEAK_V  = 0.1;
+    localparam real ZOUT_FREQ_HZ = 1.0e6;
+    localparam real SETTLE_S     = 5.0e-6;
+    localparam real R_NOMINAL    = 10.0e3;
+    localparam real IBIAS_A      = 10.0e-6;
+
+    // ------------------------------------------------------------------------
+    // Run settings
+    // ------------------------------------------------------------------------
+
+    integer code      = 16;
+    real    freq_hz   = 1.0e5;
+    real    rload_ohm = 1.0e3;
+
+    real avdd, avss, vref, ibias;
+    real vin_sine, v_load, v_forced;
+    real i_load, i_forced, i_rest;
+    logic [4:0] trim;
+
+    cirque_excite #(
+        .GAIN(GAIN), .I_DC_A(I_DC_A), .F_LOOP_HZ(F_LOOP_HZ), .Q_LOOP(Q_LOOP),
+        .T_ZERO_S(T_ZERO_S), .R_OUT_OHM(R_OUT_OHM), .C_OUT_F(C_OUT_F), .STEP_S(STEP_S)
+    ) u_load (
+        .avdd(avdd), .avss(avss), .vin(vin_sine), .vref(vref), .ibias(ibias),
+        .trim(trim), .v_iout(v_load), .i_iout(i_load));
+
+    cirque_excite #(
+        .GAIN(GAIN), .I_DC_A(I_DC_A), .F_LOOP_HZ(F_LOOP_HZ), .Q_LOOP(Q_LOOP),
+        .T_ZERO_S(T_ZERO_S), .R_OUT_OHM(R_OUT_OHM), .C_OUT_F(C_OUT_F), .STEP_S(STEP_S)
+    ) u_forced (
+        .avdd(avdd), .avss(avss), .vin(vref), .vref(vref), .ibias(ibias),
+        .trim(trim), .v_iout(v_forced), .i_iout(i_forced));
+
+    cirque_excite #(
+        .GAIN(GAIN), .I_DC_A(I_DC_A), .F_LOOP_HZ(F_LOOP_HZ), .Q_LOOP(Q_LOOP),
+        .T_ZERO_S(T_ZERO_S), .R_OUT_OHM(R_OUT_OHM), .C_OUT_F(C_OUT_F), .STEP_S(STEP_S)
+    ) u_rest (
+        .avdd(avdd), .avss(avss), .vin(vref), .vref(vref), .ibias(ibias),
+        .trim(trim), .v_iout(vref), .i_iout(i_rest));
+
+    // ------------------------------------------------------------------------
+    // Checks
+    // ------------------------------------------------------------------------
+
+    function automatic bit finite(real value);
+        return value == value && value < 1.0e30 && value > -1.0e30;
+    endfunction
+
+    function automatic void require(bit condition, string what);
+        if (!condition)
+            $fatal(1, "tb_cirque_excite: %s", what);
+    endfunction
+
+    // |H(jw)| and its phase, from the model's equations
+    function automatic real loop_magnitude(real freq);
+        real w, num_im, den_re, den_im, w0;
+        w0 = 2.0 * PI * F_LOOP_HZ;
+        w = 2.0 * PI * freq;
+        num_im = w * T_ZERO_S;
+        den_re = 1.0 - (w / w0) ** 2;
+        den_im = w / (w0 * Q_LOOP);
+        return $sqrt((1.0 + num_im ** 2) / (den_re ** 2 + den_im ** 2));
+    endfunction
+
+    // |Zout / (Zout + Rload)| with Zout = R_OUT_OHM || C_OUT_F
+    function automatic real divider_magnitude(real freq, real rload);
+        real wrc, den_re, den_im;
+        wrc = 2.0 * PI * freq * R_OUT_OHM * C_OUT_F;
+        den_re = R_OUT_OHM + rload;
+        den_im = rload * wrc;
+        return R_OUT_OHM / $sqrt(den_re ** 2 + den_im ** 2);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Stimulus and correlation, half a step after each model step
+    // ------------------------------------------------------------------------
+
+    real t, window_from, window_to, t_end;
+    real load_sin = 0.0, load_cos = 0.0;
+    real forced_sin = 0.0, forced_cos = 0.0;
+    real rest_sum = 0.0;
+    integer load_count = 0, forced_count = 0, rest_count = 0;
+    real amplitude, phase_deg, zout, offset, expected;
+    real r_sel;
+
+    initial begin
+        void'($value$plusargs("code=%d", code));
+        void'($value$plusargs("freq_hz=%f", freq_hz));
+        void'($value$plusargs("rload_ohm=%f", rload_ohm));
+        require(code >= 0 && code <= 31, "code out of 0..31");
+        require(finite(freq_hz) && freq_hz >= 100.0 && freq_hz <= 20.0e6, "freq_hz out of 100 Hz..20 MHz");
+        require(finite(rload_ohm) && rload_ohm >= 0.0 && rload_ohm <= 100.0e3, "rload_ohm out of 0..100 kOhm");
+        require(rload_ohm * C_OUT_F < 0.4 * STEP_S, "rload_ohm too large for C_OUT_F at a 1 ns step");
+
+        // parameters from the run folder
+        require(finite(SUPPLY_V) && SUPPLY_V >= 3.0 && SUPPLY_V <= 3.6, "SUPPLY_V missing or out of 3.0..3.6 V");
+        require(finite(GAIN) && GAIN > 0.5 && GAIN < 1.5, "GAIN out of 0.5..1.5");
+        require(finite(I_DC_A) && I_DC_A > -5.0e-6 && I_DC_A < 5.0e-6, "I_DC_A out of +-5 uA");
+        require(finite(R_OUT_OHM) && R_OUT_OHM > 1.0e3 && R_OUT_OHM < 1.0e12, "R_OUT_OHM out of range");
+        require(finite(C_OUT_F) && C_OUT_F >= 0.0 && C_OUT_F < 100.0e-12, "C_OUT_F out of range");
+        require(finite(F_LOOP_HZ) && F_LOOP_HZ > 1.0e5 && F_LOOP_HZ < 1.0e11, "F_LOOP_HZ out of 0.1 MHz..100 GHz");
+        require(finite(Q_LOOP) && Q_LOOP > 0.01 && Q_LOOP < 10.0, "Q_LOOP out of 0.01..10");
+        require(finite(T_ZERO_S) && T_ZERO_S > -1.0e-6 && T_ZERO_S < 1.0e-6, "T_ZERO_S out of +-1 us");
+
+        window_to   = SETTLE_S + 2.0 / freq_hz;
+        window_from = window_to - 2.0 / freq_hz;
+        t_end = window_to > 21.0e-6 ? window_to : 21.0e-6;
+
+        avdd  = SUPPLY_V;
+        avss  = 0.0;
+        vref  = SUPPLY_V / 2.0;
+        ibias = IBIAS_A;
+        trim  = code[4:0];
+        vin_sine = vref;
+        v_load   = vref;
+        v_forced = vref;
+
+        #(STEP_S * 0.5e9);
+        forever begin
+            t = $realtime * 1.0e-9;
+
+            if ($realtime > STEP_S * 1.0e9) begin
+                require(finite(i_load) && finite(i_forced) && finite(i_rest),
+                        $sformatf("output not finite at %g s", t));
+            end
+
+            // the sine's phase is that of the value the model last read
+            if (t >= window_from && t < window_to) begin
+                load_sin += i_load * $sin(2.0 * PI * freq_hz * (t - STEP_S * 0.5));
+                load_cos += i_load * $cos(2.0 * PI * freq_hz * (t - STEP_S * 0.5));
+                load_count += 1;
+            end
+            if (t >= 1.0e-6 && t < 21.0e-6) begin
+                forced_sin += i_forced * $sin(2.0 * PI * ZOUT_FREQ_HZ * (t - STEP_S * 0.5));
+                forced_cos += i_forced * $cos(2.0 * PI * ZOUT_FREQ_HZ * (t - STEP_S * 0.5));
+                forced_count += 1;
+                rest_sum += i_rest;
+                rest_count += 1;
+            end
+            if (t >= t_end)
+                break;
+
+            // inputs for the next step
+            // the model's output is NaN until its first step
+            vin_sine = vref + VIN_PEAK_V * $sin(2.0 * PI * freq_hz * (t + STEP_S * 0.5));
+            v_load   = t > STEP_S ? vref + rload_ohm * i_load : vref;
+            v_forced = vref + ZOUT_PEAK_V * $sin(2.0 * PI * ZOUT_FREQ_HZ * (t + STEP_S * 0.5));
+            #(STEP_S * 1.0e9);
+        end
+
+        // ------------------------------------------------------------------------
+        // Figures
+        // ------------------------------------------------------------------------
+
+        require(load_count > 100 && forced_count > 100 && rest_count > 100, "a window holds too few samples");
+        amplitude = 2.0 * $sqrt(load_sin ** 2 + load_cos ** 2) / load_count;
+        phase_deg = $atan2(load_cos, load_sin) * 180.0 / PI;
+        zout      = ZOUT_PEAK_V / (2.0 * $sqrt(forced_sin ** 2 + forced_cos ** 2) / forced_count);
+        offset    = rest_sum / rest_count;
+        require(finite(amplitude) && finite(phase_deg) && finite(zout) && finite(offset), "a figure is not finite");
+
+        // closed form
+        r_sel = R_NOMINAL * (1.0 + (code - 16) / 80.0);
+        expected = VIN_PEAK_V * GAIN / r_sel * loop_magnitude(freq_hz) * divider_magnitude(freq_hz, rload_ohm);
+        require(amplitude > 0.999 * expected && amplitude < 1.001 * expected,
+                $sformatf("amplitude %g A, equations give %g A", amplitude, expected));
+        expected = R_OUT_OHM / $sqrt(1.0 + (2.0 * PI * ZOUT_FREQ_HZ * R_OUT_OHM * C_OUT_F) ** 2);
+        require(zout > 0.999 * expected && zout < 1.001 * expected,
+                $sformatf("zout %g Ohm, equations give %g Ohm", zout, expected));
+        require(offset > I_DC_A - 1.0e-12 && offset < I_DC_A + 1.0e-12,
+                $sformatf("offset %g A, I_DC_A is %g A", offset, I_DC_A));
+
+        $display("amplitude_ua = %.5f", amplitude * 1.0e6);
+        $display("phase_deg = %.4f", phase_deg);
+        $display("zout_1meg_kohm = %.3f", zout * 1.0e-3);
+        $display("offset_ua = %.5f", offset * 1.0e6);
+        $display("tb_cirque_excite: PASS");
+        $finish;
+    end
+
+endmodule

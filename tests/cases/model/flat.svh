@@ -1,0 +1,11 @@
+// flat.svh   Model parameters with a flat loop and no load effect
+// Hand values: at code 16 a 200 mV peak gives 20 uA, code 0 25 uA and
+// code 31 16.842 uA. The loop's poles sit at 10 GHz, far above the band.
+localparam real SUPPLY_V  = 3.3;
+localparam real GAIN      = 1.0;
+localparam real I_DC_A    = 0.0;
+localparam real F_LOOP_HZ = 1.0e10;
+localparam real Q_LOOP    = 0.5;
+localparam real T_ZERO_S  = 0.0;
+localparam real R_OUT_OHM = 1.0e11;
+localparam real C_OUT_F   = 0.0;

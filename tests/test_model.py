@@ -1,0 +1,142 @@
+# ----------------------------------------------------------------------------
+# test_model.py   Real-number model and its testbench, known answers
+# ----------------------------------------------------------------------------
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+CASES = REPOSITORY / "tests" / "cases" / "model"
+MODEL = REPOSITORY / "model" / "cirque_excite.sv"
+TESTBENCH = REPOSITORY / "model" / "tb_cirque_excite.sv"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def build(folder: Path, case: str | None, sources=(MODEL, TESTBENCH)):
+    iverilog = shutil.which("iverilog")
+    assert iverilog, "iverilog is not on PATH"
+    if case is not None:
+        shutil.copy(CASES / case, folder / "cirque_excite_params.svh")
+    simulation = folder / "simulation.vvp"
+    result = subprocess.run(
+        [iverilog, "-g2012", "-I", str(folder), "-o", str(simulation), *map(str, sources)],
+        capture_output=True,
+        text=True,
+    )
+    return result, simulation
+
+
+def run(simulation: Path, *plusargs: str):
+    vvp = shutil.which("vvp")
+    assert vvp, "vvp is not on PATH"
+    result = subprocess.run([vvp, "-n", str(simulation), *plusargs], capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return result, figures
+
+
+def run_case(folder: Path, case: str, *plusargs: str):
+    built, simulation = build(folder, case)
+    assert built.returncode == 0, built.stdout + built.stderr
+    result, figures = run(simulation, *plusargs)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines()[-2:][0] == "tb_cirque_excite: PASS"
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+# R_SEL = 10 kOhm x (1 + (code - 16) / 80), 200 mV peak
+@pytest.mark.parametrize("code, amplitude_ua", [(16, 20.0), (0, 25.0), (31, 16.842)])
+def test_amplitude_follows_code(tmp_path, code, amplitude_ua):
+    figures = run_case(tmp_path, "flat.svh", f"+code={code}", "+rload_ohm=0")
+
+    assert figures["amplitude_ua"] == pytest.approx(amplitude_ua, abs=0.002)
+    assert figures["phase_deg"] == pytest.approx(0.0, abs=0.05)
+    assert figures["offset_ua"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_double_pole_at_its_frequency(tmp_path):
+    figures = run_case(tmp_path, "double_pole.svh", "+freq_hz=1e6", "+rload_ohm=0")
+
+    assert figures["amplitude_ua"] == pytest.approx(10.0, abs=0.01)
+    assert figures["phase_deg"] == pytest.approx(-90.0, abs=0.2)
+
+
+def test_output_impedance_offset_and_load(tmp_path):
+    figures = run_case(tmp_path, "double_pole.svh", "+rload_ohm=1e3")
+
+    expected_zout = 300.0 / math.sqrt(1 + (2 * math.pi * 1e6 * 300e3 * 100e-15) ** 2)
+    assert figures["zout_1meg_kohm"] == pytest.approx(expected_zout, rel=1e-3)
+    assert figures["zout_1meg_kohm"] == pytest.approx(294.81, abs=0.3)
+    assert figures["offset_ua"] == pytest.approx(0.5, abs=1e-4)
+    assert figures["amplitude_ua"] == pytest.approx(19.736, abs=0.005)
+
+
+# ----------------------------------------------------------------------------
+# Inputs that must fail
+# ----------------------------------------------------------------------------
+
+def test_missing_parameter_file_fails(tmp_path):
+    built, _ = build(tmp_path, None)
+    assert built.returncode != 0
+    assert "cirque_excite_params.svh" in built.stdout + built.stderr
+
+
+def test_missing_parameter_fails(tmp_path):
+    built, _ = build(tmp_path, "no_gain.svh")
+    assert built.returncode != 0
+
+
+def test_parameter_that_is_not_finite_fails(tmp_path):
+    built, simulation = build(tmp_path, "not_finite.svh")
+    assert built.returncode == 0, built.stdout + built.stderr
+
+    result, figures = run(simulation)
+    assert result.returncode != 0
+    assert "amplitude_ua" not in figures
+    assert "PASS" not in result.stdout
+
+
+# 10 kOhm on 100 fF would ring at a 1 ns step
+@pytest.mark.parametrize(
+    "case, plusarg",
+    [
+        ("flat.svh", "+code=32"),
+        ("flat.svh", "+freq_hz=0"),
+        ("flat.svh", "+rload_ohm=-5"),
+        ("double_pole.svh", "+rload_ohm=10e3"),
+    ],
+)
+def test_settings_out_of_range_fail(tmp_path, case, plusarg):
+    built, simulation = build(tmp_path, case)
+    assert built.returncode == 0, built.stdout + built.stderr
+
+    result, figures = run(simulation, plusarg)
+    assert result.returncode != 0
+    assert "amplitude_ua" not in figures
+
+
+# an unknown trim bit, a low supply or no bias current reads NaN
+def test_output_is_nan_outside_its_conditions(tmp_path):
+    built, simulation = build(tmp_path, None, (MODEL, CASES / "unknown_trim.sv"))
+    assert built.returncode == 0, built.stdout + built.stderr
+
+    result, figures = run(simulation)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures == {
+        "unknown_trim_nan": 1,
+        "known_trim_nan": 0,
+        "low_supply_nan": 1,
+        "no_bias_nan": 1,
+    }
