@@ -139,7 +139,8 @@ module tb_cirque_excite;
         v_forced = vref;
 
         #(STEP_S * 0.5e9);
-        forever begin
+        t = $realtime * 1.0e-9;
+        while (t < t_end) begin
             t = $realtime * 1.0e-9;
 
             if ($realtime > STEP_S * 1.0e9) begin
@@ -160,15 +161,15 @@ module tb_cirque_excite;
                 rest_sum += i_rest;
                 rest_count += 1;
             end
-            if (t >= t_end)
-                break;
 
             // inputs for the next step
             // the model's output is NaN until its first step
-            vin_sine = vref + VIN_PEAK_V * $sin(2.0 * PI * freq_hz * (t + STEP_S * 0.5));
-            v_load   = t > STEP_S ? vref + rload_ohm * i_load : vref;
-            v_forced = vref + ZOUT_PEAK_V * $sin(2.0 * PI * ZOUT_FREQ_HZ * (t + STEP_S * 0.5));
-            #(STEP_S * 1.0e9);
+            if (t < t_end) begin
+                vin_sine = vref + VIN_PEAK_V * $sin(2.0 * PI * freq_hz * (t + STEP_S * 0.5));
+                v_load   = t > STEP_S ? vref + rload_ohm * i_load : vref;
+                v_forced = vref + ZOUT_PEAK_V * $sin(2.0 * PI * ZOUT_FREQ_HZ * (t + STEP_S * 0.5));
+                #(STEP_S * 1.0e9);
+            end
         end
 
         // ------------------------------------------------------------------------

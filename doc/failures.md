@@ -49,3 +49,11 @@ The copy was made twice the output stage, into 5.94 kOhm (half the ladder), so t
 ## 12. Loop bench judged code 0 when the operating point failed
 
 At the fastest crossing, code 31, vin_dc 0, gmin and source stepping both failed, and ngspice fell back to a transient operating point, which takes each source's PWL value at t = 0. The trim pins' PWL started at 0 V, so the AC analysis ran at code 0 and printed 74.8 deg under the label of code 31, whose own margin is 66.6 deg. The trim pins' PWL now starts at the code's level wherever the supply does not ramp, and the loop bench checks the trim pins at its operating point and fails when they do not hold the code.
+
+## 13. Closed-loop fit with a free zero gave an unstable pole
+
+The model's closed-loop response was first fitted as (1 + b1 s) / (1 + a1 s + a2 s^2) by one linear least-squares fit up to 5 MHz. At typical on the extracted core the fit returned a2 = -5.2e-16 s^2 with a right-half-plane zero, a pole in the right half plane that the model cannot run. Without the zero, typical fitted with 1.0% of largest misfit, but slow_cold again gave a negative a2, because there the magnitude falls faster than a second order with the same phase allows. The fit now steps the zero over a grid from -50 to 200 ns and keeps the stable fit (a1 and a2 above 0) with the least largest misfit: 0.95%, 0.83% and 0.28% at typical, slow_cold and fast_hot, from single `signoff sim` runs of the model bench.
+
+## 14. Model output rang into 10 kOhm
+
+The model reads the load's voltage once a step, so a resistive load closes a loop through the output capacitance with a loop gain of R_L C_OUT / STEP_S. With 100 fF and 10 kOhm at a 1 ns step that is 1.0, and the testbench stopped at 172 ns on a non-finite output. The loop settles below 0.5, so the testbench refuses a load above 0.4 STEP_S / C_OUT_F (about 4 kOhm with the extracted core's 92 to 97 fF), the model's header states the bound, and the 1 kOhm of the agreement row is far inside it.
