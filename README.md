@@ -24,9 +24,23 @@ The OTA and the CCII are drawn as one cell, excite_core. The bias block and the 
   IBIAS ---> excite_bias ---> VBP VCP VCN VBN (core)
 ```
 
-## 2. Results
+## 2. Pins
 
-The table below lists every row of the specification and the project's own rows, worst case over the three corners (typical: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -20 C; fast_hot: ff, 3.6 V, 85 C) and over ten fixed-seed mismatch samples where the row has them. Every figure was made by `signoff run signoff/cirque_excite.toml` in the CI run of 2026-12-23 described in section 6, on the extracted layout of excite_core (capacitance only) with excite_bias, excite_ladder and the top level as schematics, except zout_1meg_core, which comes from `signoff run signoff/excite_core.toml` in the same CI run.
+The macro has eleven pins. TRIM4..TRIM0 are static while the driver runs. IOUT's compliance is the range over which the output keeps its current and output impedance.
+
+| Pin | Direction | Range | Nominal | Function |
+|---|---|---|---|---|
+| AVDD | supply | 3.0 to 3.6 V | 3.3 V | positive supply, 218 µA at typical while driving |
+| AVSS | ground | 0 V | 0 V | ground and substrate |
+| VIN | input | VREF ± 200 mV peak, 10 kHz to 1 MHz | VREF ± 200 mV | excitation voltage, from 1 kOhm or less |
+| VREF | input | AVDD / 2 | 1.65 V | mid-rail reference and ladder return, from 10 Ohm or less, carries up to 83 µA peak |
+| IBIAS | input | 8 to 12 µA | 10 µA | bias current sunk by the macro |
+| TRIM4..TRIM0 | input | 0 or AVDD | code 16 | trim code, AVDD-level CMOS, TRIM4 is the most significant bit |
+| IOUT | output | VREF ± 0.5 V (compliance) | 20 µA peak | excitation current, (VIN - VREF) / R_SEL |
+
+## 3. Results
+
+The table below lists every row of the specification and the project's own rows, worst case over the three corners (typical: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -20 C; fast_hot: ff, 3.6 V, 85 C) and over ten fixed-seed mismatch samples where the row has them. Every figure was made by `signoff run signoff/cirque_excite.toml` in the CI run of 2026-12-23 described in section 7, on the extracted layout of excite_core (capacitance only) with excite_bias, excite_ladder and the top level as schematics, except zout_1meg_core, which comes from `signoff run signoff/excite_core.toml` in the same CI run.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
@@ -53,13 +67,13 @@ The table below lists every row of the specification and the project's own rows,
 
 What is not built yet, and every row that is not met, is listed in signoff/pending, which CI prints. The crossing and mismatch runs made outside CI are recorded in doc/design_review.rst, sections 4 and 5. In `make crossing` of 2026-12-23 the least phase margin is 65.3 deg and the least gain margin 14.1 dB, both at the fastest loop case (ff, -20 C, 3.0 V, MIM bcs, rppd wcs, IBIAS 12 µA, code 31), and the worst THD is -48.4 dBc (fast_hot with IBIAS at 8 µA). In `make mismatch` of 2026-12-23, over 100 samples at typical and at slow_cold, the worst DC output current is 0.63 µA, the worst trimmed amplitude error 0.77% and the least phase margin at code 31 with VIN at VREF - 0.2 V 73.8 deg.
 
-## 3. Layout
+## 4. Layout
 
 excite_core is drawn by layout/excite_core.py from the kit's PCells and measures 92.4 µm by 376.3 µm (34,751 µm²). The input pair, the folding sinks and the load mirror are common-centroid, and each output device is interleaved with its Z replica with dummies at the row ends. Guard rings surround the input pair and both halves of the output stage. `signoff run signoff/excite_core.toml` finds no DRC error, an LVS match of 37 devices and 11 ports, and extracts the capacitance that the models configuration then simulates. The picture below is made by `make picture`.
 
 ![excite_core layout](doc/excite_core_layout.png)
 
-## 4. Set-up
+## 5. Set-up
 
 Two commands serve day to day.
 
@@ -70,7 +84,7 @@ Two commands serve day to day.
 
 The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice, KLayout and the IHP SG13G2 kit under PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows or parts stand in signoff/pending, the run ends `SIGNOFF OPEN`. Further targets are `make layout` (the GDS and its picture under build/layout), `make picture` (copies the picture to doc/), `make generated` (rewrites the generated bench files from their generators), and `make crossing` and `make mismatch` (the runs outside CI).
 
-## 5. Files
+## 6. Files
 
 The sources are arranged as follows.
 
@@ -85,6 +99,6 @@ The sources are arranged as follows.
 | tests/ | pytest tests, their inputs in tests/cases/, the planted faults in tests/faults/ |
 | doc/ | the design review record, the design failures met on the way, the layout picture |
 
-## 6. CI
+## 7. CI
 
 .ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, checks that ngspice, KLayout and signoff are on the machine, then calls `make test`. The final CI run of 2026-12-23 was made in a clean clone with an empty HOME on the 8-core machine. It took 381 s in all, of which `make test` took 378 s and the spec check of the models configuration 330 s. pytest gave 115 passed. `signoff run signoff/cirque_excite.toml` ended `SIGNOFF OPEN`, with model_agreement open as listed in signoff/pending, and caught its planted fault (trim_bit_order). `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS`, with DRC, LVS, extraction and zout_1meg_core met and its layout fault (mim_plates) caught by LVS.
