@@ -5,7 +5,7 @@
 CONFIG  := signoff/cirque_excite.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main test pytest signoff generated crossing mismatch layout picture
+.PHONY: main test pytest signoff generated crossing mismatch plots model-codes model-frequency trim-yield layout picture
 
 # main bench at typical
 .DEFAULT_GOAL := main
@@ -41,7 +41,7 @@ generated:
 	tclsh benches/cole_fit.tcl > benches/cole_load.sp
 
 # ----------------------------------------------------------------------------
-# Runs outside CI, recorded in doc/design_review.rst
+# Runs outside CI, recorded in doc/design_review.rst and doc/plots
 # ----------------------------------------------------------------------------
 
 JOBS ?= 5
@@ -53,3 +53,18 @@ crossing:
 # 100 samples at typical and slow_cold, table in build/mismatch
 mismatch:
 	tclsh crossing/mismatch.tcl $(JOBS)
+
+# datasheet curves and their figures in doc/plots, three simulations at a time
+plots:
+	python3 -m pip install -q --disable-pip-version-check matplotlib
+	python3 plots/plots.py
+
+# model records in doc/records, three model runs at a time
+model-codes:
+	tclsh records/model_records.tcl codes
+
+model-frequency:
+	tclsh records/model_records.tcl frequency
+
+trim-yield:
+	tclsh records/model_records.tcl yield

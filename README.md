@@ -82,7 +82,9 @@ Two commands serve day to day.
 | `make` | runs the main bench (function) at typical and prints its figures |
 | `make test` | runs the tests in tests/ with pytest, builds the layout, then `signoff run` on each configuration in signoff/ |
 
-The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice, KLayout and the IHP SG13G2 kit under PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows or parts stand in signoff/pending, the run ends `SIGNOFF OPEN`. Further targets are `make layout` (the GDS and its picture under build/layout), `make picture` (copies the picture to doc/), `make generated` (rewrites the generated bench files from their generators), and `make crossing` and `make mismatch` (the runs outside CI).
+The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice, KLayout, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows or parts stand in signoff/pending, the run ends `SIGNOFF OPEN`.
+
+Further targets are `make layout` (the GDS and its picture under build/layout), `make picture` (copies the picture to doc/) and `make generated` (rewrites the generated bench files from their generators). The runs outside CI are `make crossing` and `make mismatch` (design review record, sections 4 and 5), `make plots` (the datasheet's curves in doc/plots, which installs matplotlib from PyPI first), and the model's records `make model-codes`, `make model-frequency` and `make trim-yield` (doc/records).
 
 ## 6. Files
 
@@ -92,12 +94,15 @@ The sources are arranged as follows.
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit a block, and the top level cirque_excite |
 | layout/ | the KLayout script that draws excite_core |
-| benches/ | ngspice decks, the Tcl trim and THD bench, the Cole load and its generator |
+| benches/ | ngspice decks, the Tcl trim, THD and model benches, the Cole load and its generator |
+| model/ | the real-number SystemVerilog model and its self-checking testbench |
 | crossing/ | the configurations and Tcl scripts of the crossing and mismatch runs |
+| plots/ | the script, configuration and decks that make the datasheet's curves |
+| records/ | the configuration and Tcl script of the model's records |
 | trim/ | the production trim procedure, excite_trim.py |
 | signoff/ | the sign-off configurations, the copies of the locked limits, the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, the planted faults in tests/faults/ |
-| doc/ | the design review record, the design failures met on the way, the layout picture |
+| doc/ | the datasheet with its curves (doc/plots), the model's records (doc/records), the design review record, the design failures met on the way, the layout picture |
 
 ## 7. CI
 
