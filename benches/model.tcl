@@ -42,18 +42,8 @@ file delete -force $gain_file $admittance_file
 
 set deck [file join $workdir model.sp]
 set fh [open $deck w]
-puts $fh "model: Norton transfer, output admittance, DC current and amplitude"
-puts $fh [include_lines $::env(SIGNOFF_HEADER) header]
-puts $fh [include_lines $::env(SIGNOFF_NETLIST) cells]
-puts $fh ".include [file join $root circuit cirque_excite.sp]"
-puts $fh ".param code=16 ramp0=1 tramp=10u ttrim=10n freq=1e5 vamp=0 rload=1m"
-puts $fh ".include [file join $root benches harness.sp]"
-
-# The header's params come before the harness, whose default IBIAS would then
-# win, so a corner's bias current is repeated after it.
-if {[info exists ::env(SIGNOFF_IBIAS_A)] && $::env(SIGNOFF_IBIAS_A) ne ""} {
-    puts $fh ".param ibias_a=$::env(SIGNOFF_IBIAS_A)"
-}
+deck_head $fh "model: Norton transfer, output admittance, DC current and amplitude" \
+    "code=16 ramp0=1 tramp=10u ttrim=10n freq=1e5 vamp=0 rload=1m"
 puts $fh [string map [list @GAIN@ $gain_file @ADMITTANCE@ $admittance_file] {
 xdut   avdd 0 vin vref ibias trim4 trim3 trim2 trim1 trim0 iout cirque_excite
 vsig   vin_s 0 dc {vdd/2} ac 1 sin({vdd/2} {vamp} {freq})
@@ -126,20 +116,11 @@ foreach line [split $spice_text \n] {
     }
 }
 
-proc run_value {name} {
-    global spice_text
-    set found [regexp -all -line -inline "^$name = (\\S+)\$" $spice_text]
-    if {[llength $found] != 2 || ![model_fit::finite [lindex $found 1]]} {
-        fail "ngspice printed no single value for $name"
-    }
-    return [lindex $found 1]
-}
-
-if {[run_value run_dc_end_s] < 19.9e-6 || [run_value run_amp_end_s] < 24.9e-6} {
+if {[value_in $spice_text run_dc_end_s ngspice] < 19.9e-6 || [value_in $spice_text run_amp_end_s ngspice] < 24.9e-6} {
     fail "a transient stopped short"
 }
-set dc_current [run_value run_dc_current_a]
-set transistor_amplitude [run_value run_amplitude_a]
+set dc_current [value_in $spice_text run_dc_current_a ngspice]
+set transistor_amplitude [value_in $spice_text run_amplitude_a ngspice]
 
 if {[catch {
     set loop [model_fit::closed_loop [model_fit::read_response $gain_file] $loop_fit_to_hz]
@@ -193,22 +174,15 @@ if {![regexp -line {^tb_cirque_excite: PASS$} $model_text]} {
     fail "model testbench did not pass"
 }
 
-proc model_value {name} {
-    global model_text
-    set found [regexp -all -line -inline "^$name = (\\S+)\$" $model_text]
-    if {[llength $found] != 2 || ![model_fit::finite [lindex $found 1]]} {
-        fail "model testbench printed no single value for $name"
-    }
-    return [lindex $found 1]
+foreach name {amplitude_ua zout_1meg_kohm offset_ua} {
+    set model($name) [value_in $model_text $name "model testbench"]
 }
-
-set model_amplitude [expr {[model_value amplitude_ua] * 1e-6}]
-set error_pct [expr {abs($model_amplitude / $transistor_amplitude - 1) * 100}]
+set error_pct [expr {abs($model(amplitude_ua) * 1e-6 / $transistor_amplitude - 1) * 100}]
 
 puts [format "error_pct = %.4f" $error_pct]
-puts [format "amplitude_ua = %.4f" [model_value amplitude_ua]]
-puts [format "zout_1meg_kohm = %.2f" [model_value zout_1meg_kohm]]
-puts [format "offset_ua = %.5f" [model_value offset_ua]]
+puts [format "amplitude_ua = %.4f" $model(amplitude_ua)]
+puts [format "zout_1meg_kohm = %.2f" $model(zout_1meg_kohm)]
+puts [format "offset_ua = %.5f" $model(offset_ua)]
 puts [format "transistor_amplitude_ua = %.4f" [expr {$transistor_amplitude * 1e6}]]
 close $log
 exit 0

@@ -40,18 +40,8 @@ foreach value [list $condition_vdd $condition_temp] {
 
 set deck [file join $workdir trimmed.sp]
 set fh [open $deck w]
-puts $fh "trimmed: reference at 27 C and 3.3 V, then the condition"
-puts $fh [include_lines $::env(SIGNOFF_HEADER) header]
-puts $fh [include_lines $::env(SIGNOFF_NETLIST) cells]
-puts $fh ".include [file join $root circuit cirque_excite.sp]"
-puts $fh ".param code=16 ramp0=1 tramp=10u ttrim=10n freq=1e5 rload=1k"
-puts $fh ".include [file join $root benches harness.sp]"
-
-# The header's params come before the harness, whose default IBIAS would then
-# win, so a corner's bias current is repeated after it.
-if {[info exists ::env(SIGNOFF_IBIAS_A)] && $::env(SIGNOFF_IBIAS_A) ne ""} {
-    puts $fh ".param ibias_a=$::env(SIGNOFF_IBIAS_A)"
-}
+deck_head $fh "trimmed: reference at 27 C and 3.3 V, then the condition" \
+    "code=16 ramp0=1 tramp=10u ttrim=10n freq=1e5 rload=1k"
 puts $fh {xdut   avdd 0 vin vref ibias trim4 trim3 trim2 trim1 trim0 iout cirque_excite
 vsig   vin_s 0 dc {vdd/2} sin({vdd/2} 0.2 {freq})
 rsig   vin_s vin 1k
