@@ -41,7 +41,7 @@ generated:
 	tclsh benches/cole_fit.tcl > benches/cole_load.sp
 
 # ----------------------------------------------------------------------------
-# Runs outside CI, recorded in doc/design_review.rst and doc/plots
+# Runs outside CI, recorded in doc/design_review.rst, doc/plots and doc/records
 # ----------------------------------------------------------------------------
 
 JOBS ?= 5
