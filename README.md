@@ -40,32 +40,34 @@ The macro has eleven pins. TRIM4..TRIM0 are static while the driver runs. IOUT's
 
 ## 3. Results
 
-The table below lists every row of the specification and the project's own rows, worst case over the three corners (typical: tt, 3.3 V, 27 C; slow_cold: ss, 3.0 V, -20 C; fast_hot: ff, 3.6 V, 85 C) and over ten fixed-seed mismatch samples where the row has them. Every figure was made by `signoff run signoff/cirque_excite.toml` in the CI run of 2026-12-23 described in section 7, on the extracted layout of excite_core (capacitance only) with excite_bias, excite_ladder and the top level as schematics, except zout_1meg_core, which comes from `signoff run signoff/excite_core.toml` in the same CI run.
+The table below lists every row of the specification and the project's own rows. Typical is the figure at typical (tt, 3.3 V, 27 C), or the median where typical gives several codes, conditions, frequencies or samples. Worst is taken over the three corners (typical, slow_cold: ss, 3.0 V, -20 C, fast_hot: ff, 3.6 V, 85 C) and over ten fixed-seed mismatch samples where the row has them. Every figure was made by `signoff run signoff/cirque_excite.toml` in the final CI run of 2026-12-23 described in section 7, on the extracted layout of excite_core (capacitance only) with excite_bias, excite_ladder and the top level as schematics, except zout_1meg_core, which comes from `signoff run signoff/excite_core.toml` in the same CI run, and the model rows, which come from the real-number model in the same run.
 
-| Row | Limit | Worst | Where | Netlist |
-|---|---|---|---|---|
-| amplitude_trimmed | at most 3 % | 0.69 % | slow_cold, 85 C, 3.0 V | extracted core |
-| untrimmed_spread (reported) | none | -9.2 to +8.0 % | over corners | extracted core |
-| zout_1meg | at least 100 kOhm | 195 kOhm | fast_hot | extracted core |
-| zout_1meg_core (core configuration) | at least 100 kOhm | 195 kOhm | fast_hot | extracted core |
-| zout_5meg (stretch) | at least 50 kOhm | 173 kOhm | fast_hot | extracted core |
-| thd_1meg | at most -40 dBc | -52.9 dBc | fast_hot, trimmed code | extracted core |
-| phase_margin | at least 55 deg | 72.2 deg | fast_hot, code 31, vin_dc +0.2 V | extracted core |
-| dc_output_current | at most 1 µA | 0.51 µA | fast_hot | extracted core |
-| supply_current | at most 730 µA | 218 µA | typical, 100 kHz | extracted core |
-| function_typical | at most 3 % | 1.71 % | typical, 1 MHz | extracted core |
-| function_corners | at most 15 % | 9.2 % | slow_cold, 1 MHz | extracted core |
-| model_agreement | at most 2 % | not built | |  |
-| flatness (stretch) | at most 0.5 dB | 0.13 dB | fast_hot | extracted core |
-| hold_offset (project) | at most 0.45 V | 0.20 V | slow_cold | extracted core |
-| hold_amplitude (project) | at most 15 % | 9.1 % | slow_cold | extracted core |
-| gain_margin (project) | at least 10 dB | 15.1 dB | slow_cold, code 31, vin_dc +0.2 V | extracted core |
-| x_range (project) | at least 0.3 V | 0.370 V | slow_cold, code 0 | extracted core |
-| tail_headroom (project) | at least 0.2 V | 0.41 V | slow_cold | extracted core |
-| ladder_tc (project) | within 170 ppm/K | -16.8 ppm/K | fast_hot | ladder schematic |
-| powerup_glitch (project) | at most 20 µA | 13.3 µA | slow_cold, IBIAS ramped with AVDD | extracted core |
+| Row | Limit | Typical | Worst | Where | Netlist |
+|---|---|---|---|---|---|
+| amplitude_trimmed | at most 3 % | 0.14 % | 0.69 % | slow_cold, 85 C, 3.0 V | extracted core |
+| untrimmed_spread (reported) | none | -1.25 % | -9.2 to +8.0 % | over corners | extracted core |
+| zout_1meg | at least 100 kOhm | 295 kOhm | 195 kOhm | fast_hot | extracted core |
+| zout_1meg_core (core configuration) | at least 100 kOhm | 295 kOhm | 195 kOhm | fast_hot | extracted core |
+| zout_5meg (stretch) | at least 50 kOhm | 228 kOhm | 173 kOhm | fast_hot | extracted core |
+| thd_1meg | at most -40 dBc | -53.6 dBc | -52.9 dBc | fast_hot, trimmed code | extracted core |
+| phase_margin | at least 55 deg | 76.6 deg | 72.2 deg | fast_hot, code 31, vin_dc +0.2 V | extracted core |
+| dc_output_current | at most 1 µA | 0.17 µA | 0.51 µA | fast_hot | extracted core |
+| supply_current | at most 730 µA | 218 µA | 218 µA | typical, 100 kHz | extracted core |
+| function_typical | at most 3 % | 0.57 % | 1.71 % | typical, 1 MHz | extracted core |
+| function_corners | at most 15 % | 1.14 % | 9.2 % | slow_cold, 1 MHz | extracted core |
+| model_agreement | at most 2 % | 0.0033 % | 0.0116 % | slow_cold | model against extracted core |
+| flatness (stretch) | at most 0.5 dB | 0.11 dB | 0.13 dB | fast_hot | extracted core |
+| hold_offset (project) | at most 0.45 V | 0.053 V | 0.20 V | slow_cold | extracted core |
+| hold_amplitude (project) | at most 15 % | 1.08 % | 9.1 % | slow_cold | extracted core |
+| gain_margin (project) | at least 10 dB | 17.0 dB | 15.1 dB | slow_cold, code 31, vin_dc +0.2 V | extracted core |
+| x_range (project) | at least 0.3 V | | 0.370 V | slow_cold, code 0 | extracted core |
+| tail_headroom (project) | at least 0.2 V | | 0.41 V | slow_cold | extracted core |
+| ladder_tc (project) | within 170 ppm/K | -0.6 ppm/K | -16.8 ppm/K | fast_hot | ladder schematic |
+| powerup_glitch (project) | at most 20 µA | 9.3 µA | 13.3 µA | slow_cold, IBIAS ramped with AVDD | extracted core |
+| compliance_zout (project) | at least 100 kOhm | 298 kOhm | 196 kOhm | fast_hot, code 0, VIN at VREF + 0.2 V | extracted core |
+| model_amplitude (project) | 19.4 to 20.6 µA | 19.88 µA | 19.88 µA | typical only | model |
 
-What is not built yet, and every row that is not met, is listed in signoff/pending, which CI prints. The crossing and mismatch runs made outside CI are recorded in doc/design_review.rst, sections 4 and 5. In `make crossing` of 2026-12-23 the least phase margin is 65.3 deg and the least gain margin 14.1 dB, both at the fastest loop case (ff, -20 C, 3.0 V, MIM bcs, rppd wcs, IBIAS 12 µA, code 31), and the worst THD is -48.4 dBc (fast_hot with IBIAS at 8 µA). In `make mismatch` of 2026-12-23, over 100 samples at typical and at slow_cold, the worst DC output current is 0.63 µA, the worst trimmed amplitude error 0.77% and the least phase margin at code 31 with VIN at VREF - 0.2 V 73.8 deg.
+Every row is met. What is not built yet is listed in signoff/pending, which CI prints. The crossing and mismatch runs made outside CI are recorded in doc/design_review.rst, sections 4 and 5. In `make crossing` of 2026-12-23 the least phase margin is 65.3 deg and the least gain margin 14.1 dB, both at the fastest loop case (ff, -20 C, 3.0 V, MIM bcs, rppd wcs, IBIAS 12 µA, code 31), and the worst THD is -48.4 dBc (fast_hot with IBIAS at 8 µA). In `make mismatch` of 2026-12-23, over 100 samples at typical and at slow_cold, the worst DC output current is 0.63 µA, the worst trimmed amplitude error 0.77% and the least phase margin at code 31 with VIN at VREF - 0.2 V 73.8 deg. The datasheet, doc/datasheet.md, gives these with the typical curves, the trim procedure, the real-number model and the trim yield of the model's records.
 
 ## 4. Layout
 
@@ -106,4 +108,4 @@ The sources are arranged as follows.
 
 ## 7. CI
 
-.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, checks that ngspice, KLayout and signoff are on the machine, then calls `make test`. The final CI run of 2026-12-23 was made in a clean clone with an empty HOME on the 8-core machine. It took 381 s in all, of which `make test` took 378 s and the spec check of the models configuration 330 s. pytest gave 115 passed. `signoff run signoff/cirque_excite.toml` ended `SIGNOFF OPEN`, with model_agreement open as listed in signoff/pending, and caught its planted fault (trim_bit_order). `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS`, with DRC, LVS, extraction and zout_1meg_core met and its layout fault (mim_plates) caught by LVS.
+.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, installs Debian's Icarus Verilog if the machine has none, checks that ngspice, KLayout, signoff, iverilog and vvp are on the machine, then calls `make test`. The final CI run of 2026-12-23 was made in a clean clone with an empty HOME on the 8-core machine, while the trim yield run of the model took three cores during its first five minutes. It took 530 s in all, of which `make test` took 525 s and the spec check of the models configuration 471 s. pytest gave 147 passed. `signoff run signoff/cirque_excite.toml` ended `SIGNOFF PASS` and caught both of its planted faults, trim_bit_order (by function_typical) and ladder_unit_length (by model_amplitude, 18.02 µA). `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS`, with DRC, LVS, extraction and zout_1meg_core met and its layout fault (mim_plates) caught by LVS.
