@@ -5,15 +5,9 @@
 #
 # Command bench: tclsh benches/model.tcl
 #
-# One ngspice run at the corner takes, at code 16 with VIN at VREF:
-#   the Norton transfer IOUT/VIN into a short, 1 kHz to 10 MHz (AC)
-#   the admittance at IOUT, 1 kHz to 10 MHz (AC)
-#   the DC output current, from a 20 us transient
-#   the amplitude at 100 kHz into 1 kOhm, from a transient
-# The first three become the model's parameters in cirque_excite_params.svh
-# in SIGNOFF_DIR. Icarus then runs the model's own testbench at 100 kHz into
-# 1 kOhm, and its amplitude is compared with the transistors'. Logs are
-# ngspice.log and model.log in SIGNOFF_DIR, and only figures go to stdout.
+# The AC runs and the DC transient give the model's parameters, the 100 kHz
+# transient the transistors' amplitude that the model is held to. Logs go to
+# ngspice.log and model.log in SIGNOFF_DIR, so that stdout carries figures only.
 
 set root [pwd]
 set bench_name model

@@ -5,12 +5,9 @@
 // iverilog -g2012 -I RUN_FOLDER -o tb model/cirque_excite.sv model/tb_cirque_excite.sv
 // vvp -n tb [+code=16] [+freq_hz=1e5] [+rload_ohm=1e3]
 //
-// RUN_FOLDER holds cirque_excite_params.svh, written by benches/model.tcl
-// from the transistor runs of one corner. Three copies of the model run side
-// by side: a 200 mV peak sine at VIN into the load, VIN at VREF with 100 mV
-// peak at 1 MHz forced on IOUT, and VIN at VREF with IOUT at VREF. Each figure
-// is then checked against the model's equations in closed form, and every
-// output sample must be finite.
+// RUN_FOLDER holds cirque_excite_params.svh, which benches/model.tcl writes
+// from the transistor runs of one corner. Without it the testbench does not
+// build.
 
 `timescale 1ns / 1ps
 
@@ -40,6 +37,7 @@ module tb_cirque_excite;
     real i_load, i_forced, i_rest;
     logic [4:0] trim;
 
+    // sine at VIN into the load
     cirque_excite #(
         .GAIN(GAIN), .I_DC_A(I_DC_A), .F_LOOP_HZ(F_LOOP_HZ), .Q_LOOP(Q_LOOP),
         .T_ZERO_S(T_ZERO_S), .R_OUT_OHM(R_OUT_OHM), .C_OUT_F(C_OUT_F), .STEP_S(STEP_S)
@@ -47,6 +45,7 @@ module tb_cirque_excite;
         .avdd(avdd), .avss(avss), .vin(vin_sine), .vref(vref), .ibias(ibias),
         .trim(trim), .v_iout(v_load), .i_iout(i_load));
 
+    // 100 mV at 1 MHz forced on IOUT
     cirque_excite #(
         .GAIN(GAIN), .I_DC_A(I_DC_A), .F_LOOP_HZ(F_LOOP_HZ), .Q_LOOP(Q_LOOP),
         .T_ZERO_S(T_ZERO_S), .R_OUT_OHM(R_OUT_OHM), .C_OUT_F(C_OUT_F), .STEP_S(STEP_S)
@@ -54,6 +53,7 @@ module tb_cirque_excite;
         .avdd(avdd), .avss(avss), .vin(vref), .vref(vref), .ibias(ibias),
         .trim(trim), .v_iout(v_forced), .i_iout(i_forced));
 
+    // at rest
     cirque_excite #(
         .GAIN(GAIN), .I_DC_A(I_DC_A), .F_LOOP_HZ(F_LOOP_HZ), .Q_LOOP(Q_LOOP),
         .T_ZERO_S(T_ZERO_S), .R_OUT_OHM(R_OUT_OHM), .C_OUT_F(C_OUT_F), .STEP_S(STEP_S)
