@@ -8,9 +8,14 @@
 * The first line must stay *ng_script, or source loads this as a circuit.
 
 .control
-dc vforce -0.55 0.55 0.01
+dc vforce -0.56 0.56 0.01
 let offset_v = v(iout) - v(vref)
 let current = -i(vforce)
 let zinc = deriv(offset_v) / deriv(current)
-meas dc zmin_ohm min zinc from=-0.5 to=0.5
+
+* The return sits a few mV off vref, so the window is taken on IOUT - VREF
+* and not on the sweep.
+let outside = abs(offset_v) gt 0.5
+let zwindow = zinc + outside * 1e15
+meas dc zmin_ohm min zwindow
 .endc

@@ -23,8 +23,10 @@ if {![model_fit::finite $vdd]} {
 set log [open [file join $workdir model.log] w]
 
 # fits stop below the band where the extracted core's higher poles show
-set loop_fit_to_hz 5e6
-set zout_fit_to_hz 1e6
+# The AC points fall at 10^(k/20) Hz, so the loop fit's last point is 4.47 MHz.
+set loop_fit_to_hz     4.5e6
+set zout_fit_to_hz     1e6
+set loop_misfit_max_pct 2.5
 
 # ----------------------------------------------------------------------------
 # Transistor deck
@@ -121,6 +123,10 @@ if {[catch {
     set output [model_fit::output_impedance [model_fit::read_response $admittance_file] $zout_fit_to_hz]
 } message]} {
     fail $message
+}
+if {[dict get $loop error_pct] > $loop_misfit_max_pct} {
+    fail [format "closed loop fit misses the transistors by %.2f%%, more than %g%%" \
+        [dict get $loop error_pct] $loop_misfit_max_pct]
 }
 
 # ----------------------------------------------------------------------------

@@ -58,6 +58,7 @@ proc model_fit::read_response {path} {
 #   H (1 + a1 s + a2 s^2) = 1 + b1 s
 # For each zero b1 on a grid, a1 and a2 follow by least squares, and the
 # b1 whose stable fit (a1 and a2 above 0) has the least largest misfit wins.
+# A best zero at either end of the grid is an error.
 # A free b1 in one least-squares fit was tried and gave a negative a2, an
 # unstable pole. Returns a dict with gain (|G| at the lowest frequency),
 # f_loop_hz, q_loop, t_zero_s and error_pct, the largest |H_fit - H| in the
@@ -106,9 +107,9 @@ proc model_fit::closed_loop {rows fit_to_hz} {
         error "closed loop fit is singular"
     }
 
-    # zero from -50 ns to 200 ns in steps of 0.1 ns
+    # zero from -100 ns to 1 us in steps of 0.1 ns
     set best {}
-    for {set step -500} {$step <= 2000} {incr step} {
+    for {set step -1000} {$step <= 10000} {incr step} {
         set b1 [expr {$step * 1e-10}]
         set b1u [expr {$b1 / $unit}]
         set r1 [expr {$v1 + $b1u * $u1}]
@@ -132,6 +133,11 @@ proc model_fit::closed_loop {rows fit_to_hz} {
         error "no stable second order fits the closed loop"
     }
     lassign $best worst a1 a2 b1
+
+    # a zero at the grid's end is no optimum, only the best the grid holds
+    if {$b1 <= -100e-9 + 1e-13 || $b1 >= 1000e-9 - 1e-13} {
+        error "the closed loop's best zero lies at the grid's end, [expr {$b1 * 1e9}] ns"
+    }
 
     return [dict create gain $gain \
         f_loop_hz [expr {1 / (2 * $pi * sqrt($a2))}] \

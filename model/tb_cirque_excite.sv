@@ -2,12 +2,9 @@
 // tb_cirque_excite.sv   Self-checking testbench of the real-number model
 // ----------------------------------------------------------------------------
 //
-// iverilog -g2012 -I RUN_FOLDER -o tb model/cirque_excite.sv model/tb_cirque_excite.sv
-// vvp -n tb [+code=16] [+freq_hz=1e5] [+rload_ohm=1e3]
-//
-// RUN_FOLDER holds cirque_excite_params.svh, which benches/model.tcl writes
-// from the transistor runs of one corner. Without it the testbench does not
-// build.
+// The folder given to iverilog with -I holds cirque_excite_params.svh, which
+// benches/model.tcl writes from the transistor runs of one corner. Without
+// it the testbench does not build.
 
 `timescale 1ns / 1ps
 
@@ -74,44 +71,66 @@ module tb_cirque_excite;
             $fatal(1, "tb_cirque_excite: %s", what);
     endfunction
 
-    // |H(jw)| and its phase, from the model's equations
-    function automatic real loop_magnitude(real freq);
-        real w, num_im, den_re, den_im, w0;
-        w0 = 2.0 * PI * F_LOOP_HZ;
-        w = 2.0 * PI * freq;
-        num_im = w * T_ZERO_S;
-        den_re = 1.0 - (w / w0) ** 2;
-        den_im = w / (w0 * Q_LOOP);
-        return $sqrt((1.0 + num_im ** 2) / (den_re ** 2 + den_im ** 2));
-    endfunction
+    // complex quotient (a_re + j a_im) / (b_re + j b_im)
+    task automatic divide(input real a_re, a_im, b_re, b_im, output real c_re, c_im);
+        real den;
+        den = b_re ** 2 + b_im ** 2;
+        c_re = (a_re * b_re + a_im * b_im) / den;
+        c_im = (a_im * b_re - a_re * b_im) / den;
+    endtask
 
-    // |Zout / (Zout + Rload)| with Zout = R_OUT_OHM || C_OUT_F
-    function automatic real divider_magnitude(real freq, real rload);
-        real wrc, den_re, den_im;
-        wrc = 2.0 * PI * freq * R_OUT_OHM * C_OUT_F;
-        den_re = R_OUT_OHM + rload;
-        den_im = rload * wrc;
-        return R_OUT_OHM / $sqrt(den_re ** 2 + den_im ** 2);
-    endfunction
+    // The closed forms are those of the model as run: H(s) at the bilinear
+    // transform's warped frequency, the capacitor's current as a backward
+    // difference, and the load seen one step late.
+
+    // load current over the VIN phasor, in A/V
+    task automatic load_transfer(input real freq, input real rload, input real r_sel, output real t_re, t_im);
+        real w, wa, z1_re, z1_im, z2_re, z2_im, h_re, h_im, beta, den_re, den_im;
+        w  = 2.0 * PI * freq;
+        wa = 2.0 / STEP_S * $tan(w * STEP_S / 2.0);
+        divide(1.0, wa * T_ZERO_S,
+               1.0 - wa ** 2 / (2.0 * PI * F_LOOP_HZ) ** 2, wa / (2.0 * PI * F_LOOP_HZ * Q_LOOP),
+               h_re, h_im);
+
+        // I (1 + R_L/R z^-1 + C R_L/T (z^-1 - z^-2)) = GAIN / R_SEL H VIN
+        z1_re = $cos(w * STEP_S);
+        z1_im = -$sin(w * STEP_S);
+        z2_re = $cos(2.0 * w * STEP_S);
+        z2_im = -$sin(2.0 * w * STEP_S);
+        beta = C_OUT_F * rload / STEP_S;
+        den_re = 1.0 + rload / R_OUT_OHM * z1_re + beta * (z1_re - z2_re);
+        den_im = rload / R_OUT_OHM * z1_im + beta * (z1_im - z2_im);
+        divide(GAIN / r_sel * h_re, GAIN / r_sel * h_im, den_re, den_im, t_re, t_im);
+    endtask
+
+    // impedance into IOUT, in Ohm
+    task automatic output_impedance(input real freq, output real z_re, z_im);
+        real w;
+        w = 2.0 * PI * freq;
+        divide(1.0, 0.0,
+               1.0 / R_OUT_OHM + C_OUT_F * (1.0 - $cos(w * STEP_S)) / STEP_S,
+               C_OUT_F * $sin(w * STEP_S) / STEP_S,
+               z_re, z_im);
+    endtask
 
     // ------------------------------------------------------------------------
     // Stimulus and correlation, half a step after each model step
     // ------------------------------------------------------------------------
 
-    real t, window_from, window_to, t_end;
+    real t, periods, window_from, window_to, t_end;
     real load_sin = 0.0, load_cos = 0.0;
     real forced_sin = 0.0, forced_cos = 0.0;
     real rest_sum = 0.0;
     integer load_count = 0, forced_count = 0, rest_count = 0;
-    real amplitude, phase_deg, zout, offset, expected;
-    real r_sel;
+    real amplitude, phase_deg, zout, zout_phase_deg, offset;
+    real r_sel, expected_re, expected_im, expected, expected_phase;
 
     initial begin
         void'($value$plusargs("code=%d", code));
         void'($value$plusargs("freq_hz=%f", freq_hz));
         void'($value$plusargs("rload_ohm=%f", rload_ohm));
         require(code >= 0 && code <= 31, "code out of 0..31");
-        require(finite(freq_hz) && freq_hz >= 100.0 && freq_hz <= 20.0e6, "freq_hz out of 100 Hz..20 MHz");
+        require(finite(freq_hz) && freq_hz >= 100.0 && freq_hz <= 10.0e6, "freq_hz out of 100 Hz..10 MHz");
         require(finite(rload_ohm) && rload_ohm >= 0.0 && rload_ohm <= 100.0e3, "rload_ohm out of 0..100 kOhm");
         require(rload_ohm * C_OUT_F < 0.4 * STEP_S, "rload_ohm too large for C_OUT_F at a 1 ns step");
 
@@ -125,8 +144,12 @@ module tb_cirque_excite;
         require(finite(Q_LOOP) && Q_LOOP > 0.01 && Q_LOOP < 10.0, "Q_LOOP out of 0.01..10");
         require(finite(T_ZERO_S) && T_ZERO_S > -1.0e-6 && T_ZERO_S < 1.0e-6, "T_ZERO_S out of +-1 us");
 
-        window_to   = SETTLE_S + 2.0 / freq_hz;
-        window_from = window_to - 2.0 / freq_hz;
+        // whole periods, at least 10 us of them above 200 kHz, so that the
+        // window's ragged end against the 1 ns step stays small
+        periods = $ceil(freq_hz * 10.0e-6);
+        periods = periods > 2.0 ? periods : 2.0;
+        window_from = SETTLE_S;
+        window_to   = SETTLE_S + periods / freq_hz;
         t_end = window_to > 21.0e-6 ? window_to : 21.0e-6;
 
         avdd  = SUPPLY_V;
@@ -181,22 +204,37 @@ module tb_cirque_excite;
         phase_deg = $atan2(load_cos, load_sin) * 180.0 / PI;
         zout      = ZOUT_PEAK_V / (2.0 * $sqrt(forced_sin ** 2 + forced_cos ** 2) / forced_count);
         offset    = rest_sum / rest_count;
-        require(finite(amplitude) && finite(phase_deg) && finite(zout) && finite(offset), "a figure is not finite");
 
-        // closed form
+        // the forced copy's output leaves IOUT, so the current into it is -i_forced
+        zout_phase_deg = -$atan2(-forced_cos, -forced_sin) * 180.0 / PI;
+        require(finite(amplitude) && finite(phase_deg) && finite(zout) && finite(zout_phase_deg) && finite(offset),
+                "a figure is not finite");
+
+        // closed forms
         r_sel = R_NOMINAL * (1.0 + (code - 16) / 80.0);
-        expected = VIN_PEAK_V * GAIN / r_sel * loop_magnitude(freq_hz) * divider_magnitude(freq_hz, rload_ohm);
-        require(amplitude > 0.999 * expected && amplitude < 1.001 * expected,
+        load_transfer(freq_hz, rload_ohm, r_sel, expected_re, expected_im);
+        expected = VIN_PEAK_V * $sqrt(expected_re ** 2 + expected_im ** 2);
+        expected_phase = $atan2(expected_im, expected_re) * 180.0 / PI;
+        require(amplitude > 0.9998 * expected && amplitude < 1.0002 * expected,
                 $sformatf("amplitude %g A, equations give %g A", amplitude, expected));
-        expected = R_OUT_OHM / $sqrt(1.0 + (2.0 * PI * ZOUT_FREQ_HZ * R_OUT_OHM * C_OUT_F) ** 2);
-        require(zout > 0.999 * expected && zout < 1.001 * expected,
+        require(phase_deg > expected_phase - 0.01 && phase_deg < expected_phase + 0.01,
+                $sformatf("phase %g deg, equations give %g deg", phase_deg, expected_phase));
+
+        output_impedance(ZOUT_FREQ_HZ, expected_re, expected_im);
+        expected = $sqrt(expected_re ** 2 + expected_im ** 2);
+        expected_phase = $atan2(expected_im, expected_re) * 180.0 / PI;
+        require(zout > 0.9998 * expected && zout < 1.0002 * expected,
                 $sformatf("zout %g Ohm, equations give %g Ohm", zout, expected));
+        require(zout_phase_deg > expected_phase - 0.01 && zout_phase_deg < expected_phase + 0.01,
+                $sformatf("zout phase %g deg, equations give %g deg", zout_phase_deg, expected_phase));
+
         require(offset > I_DC_A - 1.0e-12 && offset < I_DC_A + 1.0e-12,
                 $sformatf("offset %g A, I_DC_A is %g A", offset, I_DC_A));
 
         $display("amplitude_ua = %.5f", amplitude * 1.0e6);
         $display("phase_deg = %.4f", phase_deg);
         $display("zout_1meg_kohm = %.3f", zout * 1.0e-3);
+        $display("zout_1meg_phase_deg = %.4f", zout_phase_deg);
         $display("offset_ua = %.5f", offset * 1.0e6);
         $display("tb_cirque_excite: PASS");
         $finish;

@@ -70,15 +70,25 @@ def test_double_pole_at_its_frequency(tmp_path):
     figures = run_case(tmp_path, "double_pole.svh", "+freq_hz=1e6", "+rload_ohm=0")
 
     assert figures["amplitude_ua"] == pytest.approx(10.0, abs=0.01)
-    assert figures["phase_deg"] == pytest.approx(-90.0, abs=0.2)
+    assert figures["phase_deg"] == pytest.approx(-90.0, abs=0.05)
+
+
+# the zero's sign shows in the phase alone
+@pytest.mark.parametrize("case, phase_deg", [("zero_lead.svh", -45.0), ("zero_lag.svh", -135.0)])
+def test_zero_on_either_side(tmp_path, case, phase_deg):
+    figures = run_case(tmp_path, case, "+freq_hz=1e6", "+rload_ohm=0")
+
+    assert figures["amplitude_ua"] == pytest.approx(14.142, abs=0.01)
+    assert figures["phase_deg"] == pytest.approx(phase_deg, abs=0.05)
 
 
 def test_output_impedance_offset_and_load(tmp_path):
     figures = run_case(tmp_path, "double_pole.svh", "+rload_ohm=1e3")
 
-    expected_zout = 300.0 / math.sqrt(1 + (2 * math.pi * 1e6 * 300e3 * 100e-15) ** 2)
-    assert figures["zout_1meg_kohm"] == pytest.approx(expected_zout, rel=1e-3)
-    assert figures["zout_1meg_kohm"] == pytest.approx(294.81, abs=0.3)
+    continuous_kohm = 300.0 / math.sqrt(1 + (2 * math.pi * 1e6 * 300e3 * 100e-15) ** 2)
+    assert continuous_kohm == pytest.approx(294.81, abs=0.01)
+    assert figures["zout_1meg_kohm"] == pytest.approx(294.64, abs=0.02)
+    assert figures["zout_1meg_phase_deg"] == pytest.approx(-10.67, abs=0.02)
     assert figures["offset_ua"] == pytest.approx(0.5, abs=1e-4)
     assert figures["amplitude_ua"] == pytest.approx(19.736, abs=0.005)
 
@@ -114,6 +124,7 @@ def test_parameter_that_is_not_finite_fails(tmp_path):
     [
         ("flat.svh", "+code=32"),
         ("flat.svh", "+freq_hz=0"),
+        ("flat.svh", "+freq_hz=20e6"),
         ("flat.svh", "+rload_ohm=-5"),
         ("double_pole.svh", "+rload_ohm=10e3"),
     ],

@@ -80,8 +80,8 @@ def test_closed_loop_known_answer(tmp_path, a1, a2, b1):
     assert values["error_pct"] < 0.05
 
 
-# a 2% point near either end of the band must show as misfit
-@pytest.mark.parametrize("bump", [10, 72])
+# a 2% point in the middle or at the top of the band must show as misfit
+@pytest.mark.parametrize("bump", [50, 72])
 def test_closed_loop_reports_misfit(tmp_path, bump):
     path = tmp_path / "gain.dat"
     write_response(path, loop_response(99.8e-6, 27e-9, 3.5e-17, 0.0, bump=bump))
@@ -89,6 +89,17 @@ def test_closed_loop_reports_misfit(tmp_path, bump):
     result, values = fit("closed_loop", path, 5e6)
     assert result.returncode == 0, result.stderr
     assert 1.0 < values["error_pct"] < 2.5
+
+
+# a zero of 1.5 us lies past the grid, whose best is then its end
+def test_zero_past_the_grid_fails(tmp_path):
+    path = tmp_path / "gain.dat"
+    write_response(path, loop_response(99.8e-6, 1.6e-6, 4e-14, 1.5e-6))
+
+    result, values = fit("closed_loop", path, 5e6)
+    assert result.returncode != 0
+    assert "grid's end" in result.stderr
+    assert values == {}
 
 
 def test_unstable_response_fails(tmp_path):

@@ -1,4 +1,6 @@
-// flat.svh   Model parameters with a flat loop and no load effect
+// ----------------------------------------------------------------------------
+// flat.svh   Flat loop, no load effect
+// ----------------------------------------------------------------------------
 // Hand values: at code 16 a 200 mV peak gives 20 uA, code 0 25 uA and
 // code 31 16.842 uA. The loop's poles sit at 10 GHz, far above the band.
 localparam real SUPPLY_V  = 3.3;

@@ -1,4 +1,6 @@
-// no_gain.svh   Model parameters without GAIN, which must not build
+// ----------------------------------------------------------------------------
+// no_gain.svh   Parameters without GAIN, which must not build
+// ----------------------------------------------------------------------------
 localparam real SUPPLY_V  = 3.3;
 localparam real I_DC_A    = 0.0;
 localparam real F_LOOP_HZ = 1.0e10;

@@ -1,4 +1,6 @@
-// not_finite.svh   Model parameters with a GAIN that is NaN
+// ----------------------------------------------------------------------------
+// not_finite.svh   Parameters with a GAIN that is NaN
+// ----------------------------------------------------------------------------
 localparam real SUPPLY_V  = 3.3;
 localparam real GAIN      = 0.0 / 0.0;
 localparam real I_DC_A    = 0.0;

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// unknown_trim.sv   Model output with an unknown trim bit or no supply
+// unknown_trim.sv   Model output outside its conditions
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps

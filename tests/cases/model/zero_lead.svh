@@ -1,0 +1,13 @@
+// ----------------------------------------------------------------------------
+// zero_lead.svh   Two poles and a left-half-plane zero at 1 MHz
+// ----------------------------------------------------------------------------
+// Hand values: at 1 MHz H = (1 + j) / (1 + j)^2, so |H| = 0.7071 and the
+// phase is -45 deg, 14.142 uA into a short.
+localparam real SUPPLY_V  = 3.3;
+localparam real GAIN      = 1.0;
+localparam real I_DC_A    = 0.0;
+localparam real F_LOOP_HZ = 1.0e6;
+localparam real Q_LOOP    = 0.5;
+localparam real T_ZERO_S  = 1.59154943e-07;
+localparam real R_OUT_OHM = 1.0e11;
+localparam real C_OUT_F   = 0.0;
