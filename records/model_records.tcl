@@ -522,8 +522,8 @@ proc record_frequency {} {
     append text "The response below is that of the model at code 16 into 1 kOhm, from 1 kHz to 5 MHz at 1, 2\
         and 5 of each decade, taken by the model's own testbench (model/tb_cirque_excite.sv). The phase\
         is that of the load current against the VIN sine, positive when the current leads. The model\
-        bench fits the loop up to 5 MHz and the output impedance up to 1 MHz, so 5 MHz is the edge of the\
-        fitted band.\n\n"
+        bench fits the loop up to 4.5 MHz and the output impedance up to 1 MHz, so the point at 5 MHz lies\
+        just past the fitted band.\n\n"
     append text "## 1. Model parameters\n\n"
     append text "The parameters written by the model bench at each corner are listed below, together with the\
         transistors' amplitude at code 16 and 100 kHz and the bench's comparison of the model against it.\n\n"
