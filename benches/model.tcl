@@ -119,14 +119,10 @@ set dc_current [value_in $spice_text run_dc_current_a ngspice]
 set transistor_amplitude [value_in $spice_text run_amplitude_a ngspice]
 
 if {[catch {
-    set loop [model_fit::closed_loop [model_fit::read_response $gain_file] $loop_fit_to_hz]
+    set loop [model_fit::closed_loop [model_fit::read_response $gain_file] $loop_fit_to_hz $loop_misfit_max_pct]
     set output [model_fit::output_impedance [model_fit::read_response $admittance_file] $zout_fit_to_hz]
 } message]} {
     fail $message
-}
-if {[dict get $loop error_pct] > $loop_misfit_max_pct} {
-    fail [format "closed loop fit misses the transistors by %.2f%%, more than %g%%" \
-        [dict get $loop error_pct] $loop_misfit_max_pct]
 }
 
 # ----------------------------------------------------------------------------

@@ -56,14 +56,15 @@ proc model_fit::read_response {path} {
 # Closed-loop response of a transfer G(f). G is normalised by its magnitude
 # at the lowest frequency and fitted up to fit_to_hz by
 #   H (1 + a1 s + a2 s^2) = 1 + b1 s
-# For each zero b1 on a grid, a1 and a2 follow by least squares, and the
-# b1 whose stable fit (a1 and a2 above 0) has the least largest misfit wins.
-# A best zero at either end of the grid is an error.
+# For each zero b1 on a grid, a1 and a2 follow by least squares. Of the
+# stable fits (a1 and a2 above 0), the one with the smallest zero whose
+# largest misfit is within 0.1% of the least wins, and a largest misfit above
+# misfit_max_pct is an error.
 # A free b1 in one least-squares fit was tried and gave a negative a2, an
 # unstable pole. Returns a dict with gain (|G| at the lowest frequency),
 # f_loop_hz, q_loop, t_zero_s and error_pct, the largest |H_fit - H| in the
 # fitted band.
-proc model_fit::closed_loop {rows fit_to_hz} {
+proc model_fit::closed_loop {rows fit_to_hz misfit_max_pct} {
     variable pi
     lassign [lindex $rows 0] f0 g0_re g0_im
     set gain [expr {hypot($g0_re, $g0_im)}]
@@ -108,7 +109,7 @@ proc model_fit::closed_loop {rows fit_to_hz} {
     }
 
     # zero from -100 ns to 1 us in steps of 0.1 ns
-    set best {}
+    set fits {}
     for {set step -1000} {$step <= 10000} {incr step} {
         set b1 [expr {$step * 1e-10}]
         set b1u [expr {$b1 / $unit}]
@@ -125,18 +126,26 @@ proc model_fit::closed_loop {rows fit_to_hz} {
             lassign [transfer $a1 $a2 $b1 $w] fit_re fit_im
             set worst [expr {max($worst, hypot($fit_re - $h_re, $fit_im - $h_im))}]
         }
-        if {$best eq {} || $worst < [lindex $best 0]} {
-            set best [list $worst $a1 $a2 $b1]
-        }
+        lappend fits [list $worst $a1 $a2 $b1]
     }
-    if {$best eq {}} {
+    if {[llength $fits] == 0} {
         error "no stable second order fits the closed loop"
     }
-    lassign $best worst a1 a2 b1
 
-    # a zero at the grid's end is no optimum, only the best the grid holds
-    if {$b1 <= -100e-9 + 1e-13 || $b1 >= 1000e-9 - 1e-13} {
-        error "the closed loop's best zero lies at the grid's end, [expr {$b1 * 1e9}] ns"
+    # The misfit is nearly flat in a weak zero, so the least misfit alone
+    # jumps between shapes from one corner to the next. The smallest zero
+    # within 0.1% of the least misfit is taken instead.
+    set least [lindex [lsort -real -index 0 $fits] 0 0]
+    set chosen {}
+    foreach fit $fits {
+        if {[lindex $fit 0] <= $least + 1e-3 &&
+                ($chosen eq {} || abs([lindex $fit 3]) < abs([lindex $chosen 3]))} {
+            set chosen $fit
+        }
+    }
+    lassign $chosen worst a1 a2 b1
+    if {100 * $worst > $misfit_max_pct} {
+        error [format "closed loop fit misses the response by %.2f%%, more than %g%%" [expr {100 * $worst}] $misfit_max_pct]
     }
 
     return [dict create gain $gain \

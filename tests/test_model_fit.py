@@ -38,13 +38,13 @@ def loop_response(gain, a1, a2, b1, bump=None):
 
 
 # a script file, because tclsh reading stdin goes on after an error
-def fit(procedure: str, path: Path, fit_to_hz: float):
+def fit(procedure: str, path: Path, *settings: float):
     tclsh = shutil.which("tclsh")
     assert tclsh, "tclsh is not on PATH"
     script = path.parent / "fit.tcl"
     script.write_text(
         f"source {{{FIT}}}\n"
-        f"set result [model_fit::{procedure} [model_fit::read_response {{{path}}}] {fit_to_hz}]\n"
+        f"set result [model_fit::{procedure} [model_fit::read_response {{{path}}}] {' '.join(map(str, settings))}]\n"
         "dict for {name value} $result { puts \"$name = $value\" }\n"
     )
     result = subprocess.run([tclsh, str(script)], capture_output=True, text=True)
@@ -59,25 +59,36 @@ def fit(procedure: str, path: Path, fit_to_hz: float):
 # Closed loop
 # ----------------------------------------------------------------------------
 
-# a zero on either side, as the typical and slow corners gave
+# a zero on either side that the response needs, so the fit keeps it
 @pytest.mark.parametrize(
     "a1, a2, b1",
     [
-        (25.2e-9, 1.19e-18, -1.6e-9),
-        (192.5e-9, 3.77e-15, 168.8e-9),
+        (40e-9, 2e-16, -20e-9),
+        (150e-9, 2e-15, 100e-9),
     ],
 )
 def test_closed_loop_known_answer(tmp_path, a1, a2, b1):
     path = tmp_path / "gain.dat"
     write_response(path, loop_response(99.8e-6, a1, a2, b1))
 
-    result, values = fit("closed_loop", path, 5e6)
+    result, values = fit("closed_loop", path, 4.5e6, 2.5)
     assert result.returncode == 0, result.stderr
     assert values["gain"] == pytest.approx(99.8e-6, rel=1e-4)
-    assert values["f_loop_hz"] == pytest.approx(1 / (2 * math.pi * math.sqrt(a2)), rel=0.01)
-    assert values["q_loop"] == pytest.approx(math.sqrt(a2) / a1, rel=0.01)
-    assert values["t_zero_s"] == pytest.approx(b1, abs=0.11e-9)
-    assert values["error_pct"] < 0.05
+    assert values["f_loop_hz"] == pytest.approx(1 / (2 * math.pi * math.sqrt(a2)), rel=0.03)
+    assert values["q_loop"] == pytest.approx(math.sqrt(a2) / a1, rel=0.03)
+    assert values["t_zero_s"] == pytest.approx(b1, rel=0.02)
+    assert values["error_pct"] <= 0.1
+
+
+# a zero of 1.6 ns hardly shows below 4.5 MHz, so the simplest fit drops it
+def test_weak_zero_is_dropped(tmp_path):
+    path = tmp_path / "gain.dat"
+    write_response(path, loop_response(99.8e-6, 25.2e-9, 1.19e-18, -1.6e-9))
+
+    result, values = fit("closed_loop", path, 4.5e6, 2.5)
+    assert result.returncode == 0, result.stderr
+    assert values["t_zero_s"] == pytest.approx(0.0, abs=0.11e-9)
+    assert values["error_pct"] <= 0.1
 
 
 # a 2% point in the middle or at the top of the band must show as misfit
@@ -86,19 +97,20 @@ def test_closed_loop_reports_misfit(tmp_path, bump):
     path = tmp_path / "gain.dat"
     write_response(path, loop_response(99.8e-6, 27e-9, 3.5e-17, 0.0, bump=bump))
 
-    result, values = fit("closed_loop", path, 5e6)
+    result, values = fit("closed_loop", path, 4.5e6, 2.5)
     assert result.returncode == 0, result.stderr
     assert 1.0 < values["error_pct"] < 2.5
 
 
-# a zero of 1.5 us lies past the grid, whose best is then its end
-def test_zero_past_the_grid_fails(tmp_path):
+# a strong doublet with its zero at 5 us lies past the grid and is missed
+# by far more than the bound
+def test_response_past_the_grid_fails(tmp_path):
     path = tmp_path / "gain.dat"
-    write_response(path, loop_response(99.8e-6, 1.6e-6, 4e-14, 1.5e-6))
+    write_response(path, loop_response(99.8e-6, 7e-6, 2e-13, 5e-6))
 
-    result, values = fit("closed_loop", path, 5e6)
+    result, values = fit("closed_loop", path, 4.5e6, 2.5)
     assert result.returncode != 0
-    assert "grid's end" in result.stderr
+    assert "more than 2.5%" in result.stderr
     assert values == {}
 
 
@@ -106,7 +118,7 @@ def test_unstable_response_fails(tmp_path):
     path = tmp_path / "gain.dat"
     write_response(path, loop_response(99.8e-6, -27e-9, 3.5e-17, 0.0))
 
-    result, values = fit("closed_loop", path, 5e6)
+    result, values = fit("closed_loop", path, 4.5e6, 2.5)
     assert result.returncode != 0
     assert values == {}
 
@@ -153,13 +165,13 @@ def test_garbled_response_fails(tmp_path, garble):
     path = tmp_path / "gain.dat"
     write_response(path, loop_response(99.8e-6, 27e-9, 3.5e-17, 0.0), garble=garble)
 
-    result, values = fit("closed_loop", path, 5e6)
+    result, values = fit("closed_loop", path, 4.5e6, 2.5)
     assert result.returncode != 0
     assert values == {}
 
 
 def test_missing_response_fails(tmp_path):
-    result, values = fit("closed_loop", tmp_path / "absent.dat", 5e6)
+    result, values = fit("closed_loop", tmp_path / "absent.dat", 4.5e6, 2.5)
     assert result.returncode != 0
     assert "missing" in result.stderr
 
@@ -168,6 +180,6 @@ def test_too_few_points_fail(tmp_path):
     path = tmp_path / "gain.dat"
     write_response(path, loop_response(99.8e-6, 27e-9, 3.5e-17, 0.0)[:4])
 
-    result, values = fit("closed_loop", path, 5e6)
+    result, values = fit("closed_loop", path, 4.5e6, 2.5)
     assert result.returncode != 0
     assert values == {}

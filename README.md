@@ -6,7 +6,7 @@ The driver is a second-generation current conveyor (CCII) whose conveyed Z outpu
 
 ## 1. Block diagram
 
-The OTA and the CCII are drawn as one cell, excite_core. The bias block and the ladder are schematics. VREF returns both the ladder's current and the compensation copy's, about three times the signal current (83 µA peak at code 0 with rppd at its low corner), so it needs a source of 10 Ohm or less. The fixed error that such a source adds is taken out by the trim.
+The OTA and the CCII are drawn as one cell, excite_core. The bias block and the ladder are schematics. VREF returns both the ladder's current and the compensation copy's, about three times the signal current (83 µA peak at code 0 with rppd at bcs, design review record, section 3.1), so it needs a source of 10 Ohm or less. The fixed error that such a source adds is taken out by the trim.
 
 ```
              +------------------------------------------+   Z
@@ -26,7 +26,7 @@ The OTA and the CCII are drawn as one cell, excite_core. The bias block and the 
 
 ## 2. Pins
 
-The macro has eleven pins. TRIM4..TRIM0 are static while the driver runs. IOUT's compliance is the range over which the output keeps its current and output impedance.
+The macro has eleven pins. TRIM4..TRIM0 are static while the driver runs. IOUT's compliance is the range of V(IOUT) over which the output keeps at least 100 kOhm of incremental output impedance (row compliance_zout).
 
 | Pin | Direction | Range | Nominal | Function |
 |---|---|---|---|---|

@@ -42,7 +42,7 @@ The macro has eleven pins, listed below. TRIM4..TRIM0 are static while the drive
 | TRIM4..TRIM0 | input | 0 or AVDD | code 16 | trim code, AVDD-level CMOS, TRIM4 the most significant bit |
 | IOUT | output | VREF ± 0.5 V (compliance) | 20 µA peak | excitation current |
 
-VREF returns both the ladder's current and the compensation copy's, about three times the signal current (83 µA peak at code 0 with rppd at its low corner). The fixed error that a 10 Ohm source adds is taken out by the trim.
+VREF returns both the ladder's current and the compensation copy's, about three times the signal current (83 µA peak at code 0 with rppd at bcs, from the design review record, section 3.1, finding R2). The fixed error that a 10 Ohm source adds is taken out by the trim.
 
 ## 3. Operating conditions
 
@@ -65,7 +65,7 @@ Every figure names the run that made it and the netlist that run simulated. The 
 |---|---|---|
 | CI | `signoff run signoff/cirque_excite.toml` in the final CI run of 2026-12-23, three corners, ten fixed-seed mismatch samples where a row has them | extracted excite_core (capacitance only), schematic excite_bias, excite_ladder and top level |
 | CI core | `signoff run signoff/excite_core.toml` in the same CI run | extracted excite_core alone |
-| crossing | `make crossing` of 2026-12-23, thirteen crossing corners, no mismatch (design review record, section 4) | as CI |
+| crossing | `make crossing` of 2026-12-23, twelve crossing corners and slow_cold, no mismatch (design review record, section 4) | as CI |
 | mismatch | `make mismatch` of 2026-12-23, 100 samples at typical and slow_cold (design review record, section 5) | as CI |
 | plots | `make plots` of 2026-12-23 (section 6) | as CI |
 | model | `make model-codes`, `make model-frequency` and `make trim-yield` of 2026-12-23 (sections 7 and 8) | the real-number model, with parameters from the model bench on the CI netlist |
@@ -81,14 +81,14 @@ The table below gives each row of the specification and each of the project's ow
 | Amplitude error into the Cole load (function_typical) | code 16, typical, 10 kHz, 100 kHz and 1 MHz | at most 3 % | 0.46 % | 0.57 % | 1.71 % | |
 | Amplitude error into the Cole load (function_corners) | code 16, 10 kHz and 1 MHz, untrimmed | at most 15 % | 0.57 % | 1.14 % | 9.23 % | 9.95 % (crossing, slow_cold, IBIAS 8 µA, 1 MHz) |
 | Amplitude flatness (flatness, stretch) | 10 kHz to 1 MHz into 1 kOhm | at most 0.5 dB | 0.103 dB | 0.112 dB | 0.134 dB | |
-| Output impedance (zout_1meg) | 1 MHz, code 16 | at least 100 kOhm | 195.1 kOhm | 294.7 kOhm | 402.6 kOhm | 195.1 kOhm (CI core, fast_hot) |
+| Output impedance (zout_1meg) | 1 MHz, code 16 | at least 100 kOhm | 195.1 kOhm | 294.7 kOhm | 402.6 kOhm | |
 | Output impedance (zout_5meg, stretch) | 5 MHz, code 16 | at least 50 kOhm | 173.5 kOhm | 227.6 kOhm | 258.9 kOhm | |
 | Output impedance over the compliance (compliance_zout) | V(IOUT) at VREF ± 0.5 V, VIN at either peak, codes 0 and 31 | at least 100 kOhm | 195.6 kOhm | 298.4 kOhm | 415.0 kOhm | |
 | THD (thd_1meg) | 1 MHz into 5 kOhm, at the trimmed code | at most -40 dBc | -54.1 dBc | -53.6 dBc | -52.9 dBc | -48.4 dBc (crossing, fast_hot, IBIAS 8 µA) |
 | Phase margin of the X-node loop (phase_margin) | 5 kOhm and 100 pF on IOUT, codes 0, 16, 31, VIN at VREF and either peak | at least 55 deg | 72.2 deg | 76.6 deg | 82.8 deg | 65.3 deg (crossing, fastest_loop, code 31, VREF + 0.2 V) |
 | Gain margin of the X-node loop (gain_margin) | as phase_margin | at least 10 dB | 15.1 dB | 17.0 dB | 19.5 dB | 14.1 dB (crossing, fastest_loop, code 31, VREF + 0.2 V) |
 | DC output current (dc_output_current) | code 16, VIN at VREF, before trim, magnitude | at most 1 µA | 0.0003 µA | 0.174 µA | 0.506 µA | 0.628 µA (mismatch, typical) |
-| Supply current (supply_current) | typical, full sine at 100 kHz, IBIAS excluded | at most 730 µA | | 218 µA | | 259 µA (crossing, fastest_loop, IBIAS 12 µA) |
+| Supply current (supply_current) | typical, full sine at 100 kHz, IBIAS excluded | at most 730 µA | | 218 µA | | 262 µA (crossing, fast_hot, IBIAS 12 µA) |
 | IOUT after the hold settles (hold_offset) | 60 ms into electrodes that block DC | at most 0.45 V | 0.0001 V | 0.053 V | 0.203 V | |
 | Amplitude into those electrodes (hold_amplitude) | untrimmed, once IOUT has settled | at most 15 % | 0.50 % | 1.08 % | 9.12 % | |
 | X swing (x_range) | slow_cold, code 0, VIN 250 mV past VREF | at least 0.3 V | | | 0.370 V at slow_cold | |
@@ -98,7 +98,7 @@ The table below gives each row of the specification and each of the project's ow
 | Model against transistors (model_agreement) | code 16, 100 kHz into 1 kOhm, amplitude | at most 2 % | 0.0033 % | 0.0033 % | 0.0116 % | |
 | Model amplitude (model_amplitude) | typical, code 16, 100 kHz into 1 kOhm | 19.4 to 20.6 µA | | 19.884 µA | | |
 
-The crossing run covers thirteen corners past the locked three, the mismatch run 100 samples at typical and slow_cold (design review record, sections 4 and 5). No row is missed in either. Rows that the runs outside CI did not cover have an empty last column.
+The crossing run covers twelve corners past the locked three, with slow_cold repeated for the X-range sweep, and the mismatch run 100 samples at typical and slow_cold (design review record, sections 4 and 5). No row is missed in either. Rows that neither run covers have an empty last column. The core's own configuration gives zout_1meg_core of 195.1 kOhm at fast_hot in the same CI run.
 
 ## 6. Typical curves
 
@@ -151,7 +151,7 @@ model/cirque_excite.sv is a real-number SystemVerilog model of the macro for chi
     i_iout   = i_core - (v_iout - VREF) / R_OUT_OHM - C_OUT_F x dv_iout/dt
     H(s)     = (1 + s T_ZERO_S) / (1 + s / (w0 Q_LOOP) + s^2 / w0^2),  w0 = 2 pi F_LOOP_HZ
 
-The model's parameters are listed below. The model bench (benches/model.tcl) takes them at each corner from transistor runs of the CI netlist: GAIN from the AC transfer into a short at 1 kHz, times 10 kOhm; the loop terms by a fit of the normalised transfer up to 5 MHz; R_OUT_OHM and C_OUT_F from the admittance at IOUT up to 1 MHz; I_DC_A from a 20 µs transient with VIN at VREF.
+The model bench (benches/model.tcl) takes the parameters at each corner from transistor runs of the CI netlist. GAIN is the AC transfer into a short at 1 kHz, times 10 kOhm. The loop terms are fitted to the normalised transfer up to 4.5 MHz, and the fit fails the bench when its largest misfit exceeds 2.5% or its best zero lies at the end of its grid. R_OUT_OHM and C_OUT_F come from the admittance at IOUT up to 1 MHz, and I_DC_A from a 20 µs transient with VIN at VREF.
 
 The table below lists the parameters that the model bench wrote in the CI run. GAIN is the transfer at code 16 over 1/R_NOMINAL_OHM, so it carries the corner's spread of the ladder and of the loop gain.
 
@@ -165,13 +165,13 @@ The table below lists the parameters that the model bench wrote in the CI run. G
 | T_ZERO_S | ns | -1.6 | 168.8 | -4.0 |
 | R_OUT_OHM | kOhm | 299.3 | 415.8 | 196.4 |
 | C_OUT_F | fF | 91.6 | 97.0 | 86.2 |
-| Largest misfit of H(s) up to 5 MHz | % | 0.95 | 0.83 | 0.28 |
+| Largest misfit of H(s) up to 4.5 MHz | % | 0.95 | 0.83 | 0.28 |
 
-The loop terms are a fit and not circuit constants. At slow_cold the fit keeps a pole-zero doublet near 1 MHz, at the other two corners one dominant pole near 6 MHz with a pole far above the band. Both shapes match the transistors' response within 1 % up to 5 MHz, and the records found the fit jumping between the two shapes at neighbouring conditions. The parameters of one corner must therefore be used together, and never interpolated one by one.
+The loop terms are a fit and not circuit constants. At slow_cold the fit keeps a pole-zero doublet near 1 MHz, at the other two corners one dominant pole near 6 MHz with a pole far above the band. Both shapes match the transistors' response within 1 % up to 4.5 MHz and within 1.6 % at 5 MHz, and the records found the fit jumping between the two shapes at neighbouring conditions. The parameters of one corner must therefore be used together, and never interpolated one by one.
 
 The model is evaluated every STEP_S (1 ns by default), with H(s) discretised by the bilinear transform. The load is read once a step, so a resistive load R_L must keep R_L x C_OUT_F below STEP_S / 2 (about 5 kOhm at 1 ns); a larger load needs a longer step. Outside 3.0 to 3.6 V of supply or 8 to 12 µA of IBIAS, and while a trim bit is unknown, i_iout is NaN, the real-number form of X.
 
-The model's own testbench, model/tb_cirque_excite.sv, runs three copies of the model: 200 mV peak at VIN into a load (100 kHz into 1 kOhm at code 16 by default), 100 mV peak at 1 MHz forced on IOUT, and both at rest. It checks every output sample for a finite value, checks each figure against the model's equations in closed form, and fails when its parameter file is missing or a parameter is out of range. The model bench then compares the model's amplitude with the transistors' amplitude from a transient of the same run. That comparison is the specification's row model_agreement, at most 2% at each corner.
+The model's own testbench, model/tb_cirque_excite.sv, runs three copies of the model: 200 mV peak at VIN into a load (100 kHz into 1 kOhm at code 16 by default), 100 mV peak at 1 MHz forced on IOUT, and both at rest. It checks every output sample for a finite value, and checks the amplitude and phase of the load current and the magnitude and phase of the output impedance against the model's equations in closed form, as the model runs them (bilinear H(s), the capacitor's current as a backward difference, the load one step late), within 0.02% and 0.01 deg. It checks the offset against I_DC_A, and fails when its parameter file is missing or a parameter or setting is out of range (VIN from 100 Hz to 10 MHz). The model bench then compares the model's amplitude with the transistors' amplitude from a transient of the same run. That comparison is the specification's row model_agreement, at most 2% at each corner.
 
 The agreement at each corner in the CI run is given below, with the model's own figures.
 
@@ -181,7 +181,7 @@ The agreement at each corner in the CI run is given below, with the model's own 
 | slow_cold | 18.354 | 18.352 | 0.0116 % | at most 2 % | 402.8 | -0.0022 |
 | fast_hot | 21.673 | 21.672 | 0.0041 % | at most 2 % | 195.2 | -0.0069 |
 
-Over frequency the model was checked only against the curves of section 6, outside any row. At 1 MHz it gives 19.644 µA and -9.6 deg at typical (`make model-frequency`), where the transistors give 19.633 µA and -9.8 deg (`make plots`). At 5 MHz it gives 15.621 µA against 15.949 µA, 2.1 % low, the edge of the fitted band. The model's amplitude and phase at every code and from 1 kHz to 5 MHz are recorded in doc/records/codes.md and doc/records/frequency.md.
+Over frequency the model was checked only against the curves of section 6, outside any row. At 1 MHz it gives 19.644 µA and -9.6 deg at typical (`make model-frequency`), where the transistors give 19.633 µA and -9.8 deg (`make plots`). At 5 MHz, just past the fitted band, it gives 15.621 µA against 15.949 µA, 2.1 % low. The model's amplitude and phase at every code and from 1 kHz to 5 MHz are recorded in doc/records/codes.md and doc/records/frequency.md.
 
 The planted fault ladder_unit_length draws the ladder's unit 1.645 µm long instead of 1.465 µm. In the CI run the model's amplitude at typical fell to 18.02 µA, and the project row model_amplitude (19.4 to 20.6 µA) caught it.
 

@@ -52,7 +52,7 @@ At the fastest crossing, code 31, vin_dc 0, gmin and source stepping both failed
 
 ## 13. Closed-loop fit with a free zero gave an unstable pole
 
-The model's closed-loop response was first fitted as (1 + b1 s) / (1 + a1 s + a2 s^2) by one linear least-squares fit up to 5 MHz. At typical on the extracted core the fit returned a2 = -5.2e-16 s^2 with a right-half-plane zero, a pole in the right half plane that the model cannot run. Without the zero, typical fitted with 1.0% of largest misfit, but slow_cold again gave a negative a2, because there the magnitude falls faster than a second order with the same phase allows. The fit now steps the zero over a grid and keeps the stable fit (a1 and a2 above 0) with the least largest misfit up to 4.5 MHz: 0.95%, 0.83% and 0.28% at typical, slow_cold and fast_hot, from single `signoff sim` runs of the model bench. A first grid from -50 to 200 ns left the corner ss, 3.6 V, 85 C of the trim yield record at its end (200 ns), so the grid now runs from -100 ns to 1 us, and a best zero at either end, or a largest misfit above 2.5%, fails the bench.
+The model's closed-loop response was first fitted as (1 + b1 s) / (1 + a1 s + a2 s^2) by one linear least-squares fit up to 5 MHz. At typical on the extracted core the fit returned a2 = -5.2e-16 s^2 with a right-half-plane zero, a pole in the right half plane that the model cannot run. Without the zero, typical fitted with 1.0% of largest misfit, but slow_cold again gave a negative a2, because there the magnitude falls faster than a second order with the same phase allows. The fit then stepped the zero over a grid from -50 to 200 ns and kept the stable fit (a1 and a2 above 0) with the least largest misfit up to 4.5 MHz. That left the corner ss, 3.6 V, 85 C of the trim yield record at the grid's end (200 ns), and a grid widened to 1 us left tt, 3.6 V, -20 C at its new end, because the misfit is nearly flat in a weak zero and the least misfit jumps between shapes from one corner to the next. The fit now keeps the smallest zero whose largest misfit is within 0.1% of the least, over a grid from -100 ns to 1 us, and fails the bench above 2.5% of misfit.
 
 ## 14. Model output rang into 10 kOhm
 
