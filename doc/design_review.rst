@@ -806,3 +806,90 @@ with node vref" at slow_cold, 3.6 V, 85 C, seed 45), both in the transient at
 the condition after the reference reading and the trim had passed. With the
 trim pins starting at their code both runs give figures (0.34% and 0.24%),
 and the run above has no failed run.
+
+6. Review of the model and the datasheet
+========================================
+
+The real-number model, its testbench and bench, the compliance bench, their
+tests, the datasheet and the README's figures were reviewed by one reviewer
+who had no part in them. The reviewer read the sources, ran the model's
+tests and testbench on mutated copies of the model, one ``signoff sim`` run of
+the model bench at typical, and compared every figure of the datasheet with
+the outputs of the CI run of commit bdf72cf. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - M-S1
+     - The testbench checked magnitudes only. A zero of the wrong sign
+       (phase -8.45 deg for -9.60 deg at 1 MHz), a capacitor current of the
+       wrong sign and a half-step shift of the phase reference all passed.
+     - serious
+     - The testbench checks the load current's amplitude and phase and the
+       output impedance's magnitude and phase against closed forms of the
+       model as it runs (bilinear H(s), backward-difference capacitor, load
+       one step late), within 0.02% and 0.01 deg. Both sign mutations now
+       fail it.
+     - tests/test_model.py (zero_lead and zero_lag cases, output impedance
+       phase); the testbench in every model bench run.
+   * - M-S2
+     - The datasheet said that every figure was checked in closed form.
+     - serious
+     - True after M-S1, and the datasheet now names what is checked.
+     - Datasheet, section 8.
+   * - M-M1
+     - The loop fit's misfit was not bounded, a best zero at the grid's end
+       passed, and the datasheet claimed 1% up to 5 MHz where the last fitted
+       point is 4.47 MHz (1.5% to 1.7% at 5 MHz).
+     - minor
+     - The fit is stated as up to 4.5 MHz, fails above 2.5% of misfit, and
+       keeps the smallest zero within 0.1% of the least misfit over a grid
+       from -100 ns to 1 us (doc/failures.md, failure 13).
+     - tests/test_model_fit.py; the model bench at every corner.
+   * - M-M2
+     - The testbench accepted up to 20 MHz but failed its own check above
+       8.5 MHz, and its window held too few samples at 20 MHz.
+     - minor
+     - Closed forms as in M-S1, a window of whole periods and at least
+       10 us above 200 kHz, and a range of 100 Hz to 10 MHz.
+     - tests/test_model.py (20 MHz refused); testbench runs to 10 MHz.
+   * - M-M3
+     - The output impedance's closed form left out the capacitor's
+       half-step, 0.05% to 0.07% against a 0.1% tolerance.
+     - minor
+     - In the closed form (M-S1), and the case comment gives 294.64 kOhm.
+     - tests/test_model.py.
+   * - M-M4
+     - The compliance window was taken on the sweep (IOUT against its
+       return) and not on IOUT against VREF, and the README said the output
+       keeps its current over the compliance.
+     - minor
+     - The window is taken on IOUT - VREF, and the README gives the
+       incremental output impedance as the definition.
+     - tests/test_compliance.py; row compliance_zout.
+   * - M-M5
+     - The fault patch's changed line kept a comment claiming 125 Ohm.
+     - minor
+     - The comment on the changed line gives the width's reason only.
+     - Fault ladder_unit_length in every signoff run.
+   * - M-M6 to M-M9
+     - The datasheet gave 259 uA where the crossing run's worst supply
+       current is 262 uA, counted thirteen crossing corners where twelve are
+       new, named the CI run by date only, and gave VREF's 83 uA without its
+       source.
+     - minor
+     - Corrected, with the commit of the CI run and the source of the 83 uA
+       (section 3.1, R2).
+     - Datasheet, sections 2, 4 and 5.
+   * - M-M10
+     - The model's test parameter files had no banner, and the testbench
+       began with its usage.
+     - minor
+     - Banners added, usage removed.
+     - None needed.

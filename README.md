@@ -55,7 +55,7 @@ The table below lists every row of the specification and the project's own rows.
 | supply_current | at most 730 µA | 218 µA | 218 µA | typical, 100 kHz | extracted core |
 | function_typical | at most 3 % | 0.57 % | 1.71 % | typical, 1 MHz | extracted core |
 | function_corners | at most 15 % | 1.14 % | 9.2 % | slow_cold, 1 MHz | extracted core |
-| model_agreement | at most 2 % | 0.0033 % | 0.0116 % | slow_cold | model against extracted core |
+| model_agreement | at most 2 % | 0.0033 % | 0.0044 % | slow_cold | model against extracted core |
 | flatness (stretch) | at most 0.5 dB | 0.11 dB | 0.13 dB | fast_hot | extracted core |
 | hold_offset (project) | at most 0.45 V | 0.053 V | 0.20 V | slow_cold | extracted core |
 | hold_amplitude (project) | at most 15 % | 1.08 % | 9.1 % | slow_cold | extracted core |
@@ -108,4 +108,4 @@ The sources are arranged as follows.
 
 ## 7. CI
 
-.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, installs Debian's Icarus Verilog if the machine has none, checks that ngspice, KLayout, signoff, iverilog and vvp are on the machine, then calls `make test`. The final CI run of 2026-12-23 was made in a clean clone with an empty HOME on the 8-core machine, while the trim yield run of the model took three cores during its first five minutes. It took 530 s in all, of which `make test` took 525 s and the spec check of the models configuration 471 s. pytest gave 147 passed. `signoff run signoff/cirque_excite.toml` ended `SIGNOFF PASS` and caught both of its planted faults, trim_bit_order (by function_typical) and ladder_unit_length (by model_amplitude, 18.02 µA). `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS`, with DRC, LVS, extraction and zout_1meg_core met and its layout fault (mim_plates) caught by LVS.
+.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, installs Debian's Icarus Verilog if the machine has none, checks that ngspice, KLayout, signoff, iverilog and vvp are on the machine, then calls `make test`. The final CI run of 2026-12-23, at commit 33c6ec9, was made in a clean clone with an empty HOME on the 8-core machine, while the model's records took three cores beside it. It took 626 s in all, of which `make test` took 623 s and the spec check of the models configuration 550 s. pytest gave 152 passed. `signoff run signoff/cirque_excite.toml` ended `SIGNOFF PASS` and caught both of its planted faults, trim_bit_order (by function_typical) and ladder_unit_length (by model_amplitude, 18.02 µA). `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS`, with DRC, LVS, extraction and zout_1meg_core met and its layout fault (mim_plates) caught by LVS.

@@ -63,7 +63,7 @@ Every figure names the run that made it and the netlist that run simulated. The 
 
 | Run | Command | Netlist |
 |---|---|---|
-| CI | `signoff run signoff/cirque_excite.toml` in the final CI run of 2026-12-23, three corners, ten fixed-seed mismatch samples where a row has them | extracted excite_core (capacitance only), schematic excite_bias, excite_ladder and top level |
+| CI | `signoff run signoff/cirque_excite.toml` in the final CI run of 2026-12-23 at commit 33c6ec9, three corners, ten fixed-seed mismatch samples where a row has them | extracted excite_core (capacitance only), schematic excite_bias, excite_ladder and top level |
 | CI core | `signoff run signoff/excite_core.toml` in the same CI run | extracted excite_core alone |
 | crossing | `make crossing` of 2026-12-23, twelve crossing corners and slow_cold, no mismatch (design review record, section 4) | as CI |
 | mismatch | `make mismatch` of 2026-12-23, 100 samples at typical and slow_cold (design review record, section 5) | as CI |
@@ -76,7 +76,7 @@ The table below gives each row of the specification and each of the project's ow
 
 | Parameter | Conditions | Limit | Min | Typ | Max | Worst outside CI |
 |---|---|---|---|---|---|---|
-| Amplitude error after trim (amplitude_trimmed) | trimmed at 27 C and 3.3 V, held at 3.0 and 3.6 V, -20 and 85 C, 100 kHz into 1 kOhm | at most 3 % | 0.006 % | 0.137 % | 0.689 % | 0.771 % (mismatch, slow_cold, 3.0 V, 85 C); 0.810 % (model, trim yield of 1000 parts) |
+| Amplitude error after trim (amplitude_trimmed) | trimmed at 27 C and 3.3 V, held at 3.0 and 3.6 V, -20 and 85 C, 100 kHz into 1 kOhm | at most 3 % | 0.006 % | 0.137 % | 0.689 % | 0.771 % (mismatch, slow_cold, 3.0 V, 85 C); 0.852 % (model, trim yield of 1000 parts) |
 | Amplitude error before trim (untrimmed_spread) | code 16, 27 C, 3.3 V, 100 kHz into 1 kOhm | reported | -9.19 % | -1.25 % | +7.95 % | -9.23 % (mismatch, slow_cold); +8.17 % (plots, fast_hot) |
 | Amplitude error into the Cole load (function_typical) | code 16, typical, 10 kHz, 100 kHz and 1 MHz | at most 3 % | 0.46 % | 0.57 % | 1.71 % | |
 | Amplitude error into the Cole load (function_corners) | code 16, 10 kHz and 1 MHz, untrimmed | at most 15 % | 0.57 % | 1.14 % | 9.23 % | 9.95 % (crossing, slow_cold, IBIAS 8 µA, 1 MHz) |
@@ -95,7 +95,7 @@ The table below gives each row of the specification and each of the project's ow
 | OTA tail headroom (tail_headroom) | slow_cold, X-range sweep | at least 0.2 V | | | 0.414 V at slow_cold | |
 | R_SEL drift (ladder_tc) | code 16, -20 to 85 C | within ±170 ppm/K | -16.8 ppm/K | -0.6 ppm/K | +13.0 ppm/K | |
 | Power-up glitch (powerup_glitch) | largest IOUT in the first 30 µs, IBIAS ramped with AVDD | at most 20 µA | 3.3 µA | 9.3 µA | 13.3 µA | 16.4 µA (crossing, ss_passives_bcs) |
-| Model against transistors (model_agreement) | code 16, 100 kHz into 1 kOhm, amplitude | at most 2 % | 0.0033 % | 0.0033 % | 0.0116 % | |
+| Model against transistors (model_agreement) | code 16, 100 kHz into 1 kOhm, amplitude | at most 2 % | 0.0033 % | 0.0033 % | 0.0044 % | |
 | Model amplitude (model_amplitude) | typical, code 16, 100 kHz into 1 kOhm | 19.4 to 20.6 µA | | 19.884 µA | | |
 
 The crossing run covers twelve corners past the locked three, with slow_cold repeated for the X-range sweep, and the mismatch run 100 samples at typical and slow_cold (design review record, sections 4 and 5). No row is missed in either. Rows that neither run covers have an empty last column. The core's own configuration gives zout_1meg_core of 195.1 kOhm at fast_hot in the same CI run.
@@ -140,7 +140,7 @@ The code must be an integer and the amplitude a positive decimal number in µA p
 
 with halves rounded away from zero, and exits 0. It refuses, with one line on stderr and exit code 2, a reading taken at any code other than 16, an amplitude off from 20 µA by a factor of two or more, a result outside 0 to 31, and a missing or garbled reading. The code is written once to TRIM4..TRIM0 and held.
 
-The model's trim yield run (`make trim-yield`, doc/records/trim_yield.md) trims 1000 synthetic parts with this procedure and holds each at the four supply and temperature extremes. Each part's gain and offset are drawn from the process spread of model-bench runs at ss, tt and ff and from the mismatch spread of 20 samples at typical. All 1000 parts pass, with a worst error of -0.810 % at 3.6 V and 85 C, and codes from 10 to 22. One code moves R_SEL by 1.25 %, so rounding alone can leave 0.63 %. The draw leaves out cross corners of MOS against the passives, mismatch of the loop and output-impedance terms, ladder segment mismatch and tester error, as the record states.
+The model's trim yield run (`make trim-yield`, doc/records/trim_yield.md) trims 1000 synthetic parts with this procedure and holds each at the four supply and temperature extremes. Each part's gain and offset are drawn from the process spread of model-bench runs at ss, tt and ff and from the mismatch spread of 20 samples at typical. All 1000 parts pass, with a worst error of -0.852 % at 3.6 V and 85 C, and codes from 10 to 22. One code moves R_SEL by 1.25 %, so rounding alone can leave 0.63 %. The draw leaves out cross corners of MOS against the passives, mismatch of the loop and output-impedance terms, ladder segment mismatch and tester error, as the record states.
 
 ## 8. Real-number model
 
@@ -160,14 +160,14 @@ The table below lists the parameters that the model bench wrote in the CI run. G
 | GAIN | 1 | 0.99766 | 0.91998 | 1.08927 |
 | R_NOMINAL_OHM | Ohm | 10,000 | 10,000 | 10,000 |
 | I_DC_A | nA | -3.68 | -2.24 | -6.94 |
-| F_LOOP_HZ | MHz | 145.7 | 2.59 | 110.1 |
-| Q_LOOP | 1 | 0.0434 | 0.319 | 0.0507 |
-| T_ZERO_S | ns | -1.6 | 168.8 | -4.0 |
+| F_LOOP_HZ | MHz | 24.08 | 4.10 | 24.95 |
+| Q_LOOP | 1 | 0.247 | 0.426 | 0.215 |
+| T_ZERO_S | ns | 0 | 67.9 | -2.8 |
 | R_OUT_OHM | kOhm | 299.3 | 415.8 | 196.4 |
 | C_OUT_F | fF | 91.6 | 97.0 | 86.2 |
-| Largest misfit of H(s) up to 4.5 MHz | % | 0.95 | 0.83 | 0.28 |
+| Largest misfit of H(s) up to 4.5 MHz | % | 1.00 | 0.93 | 0.37 |
 
-The loop terms are a fit and not circuit constants. At slow_cold the fit keeps a pole-zero doublet near 1 MHz, at the other two corners one dominant pole near 6 MHz with a pole far above the band. Both shapes match the transistors' response within 1 % up to 4.5 MHz and within 1.6 % at 5 MHz, and the records found the fit jumping between the two shapes at neighbouring conditions. The parameters of one corner must therefore be used together, and never interpolated one by one.
+The loop terms are a fit and not circuit constants. At typical and fast_hot the fit is a dominant pole near 6 MHz with a second pole near 100 MHz, and at fast_hot a right-half-plane zero at 57 MHz as well. At slow_cold a zero at 2.3 MHz nearly cancels a pole at 2.3 MHz, and the dominant pole lies at 7.3 MHz. The misfit is nearly flat in a weak zero, so the fit keeps the smallest zero whose misfit is within 0.1 % of the least, which keeps the shape from jumping between corners. The fits match the transistors' response within 1.0 % up to 4.5 MHz and within 1.7 % at 5 MHz (from the model bench's AC runs in the CI run). The parameters of one corner belong together and must not be interpolated one by one.
 
 The model is evaluated every STEP_S (1 ns by default), with H(s) discretised by the bilinear transform. The load is read once a step, so a resistive load R_L must keep R_L x C_OUT_F below STEP_S / 2 (about 5 kOhm at 1 ns); a larger load needs a longer step. Outside 3.0 to 3.6 V of supply or 8 to 12 µA of IBIAS, and while a trim bit is unknown, i_iout is NaN, the real-number form of X.
 
@@ -178,10 +178,10 @@ The agreement at each corner in the CI run is given below, with the model's own 
 | Corner | Transistors (µA) | Model (µA) | model.error_pct | Limit | zout_1meg_kohm | offset_ua |
 |---|---|---|---|---|---|---|
 | typical | 19.885 | 19.884 | 0.0033 % | at most 2 % | 294.8 | -0.0037 |
-| slow_cold | 18.354 | 18.352 | 0.0116 % | at most 2 % | 402.8 | -0.0022 |
-| fast_hot | 21.673 | 21.672 | 0.0041 % | at most 2 % | 195.2 | -0.0069 |
+| slow_cold | 18.354 | 18.353 | 0.0044 % | at most 2 % | 402.8 | -0.0022 |
+| fast_hot | 21.673 | 21.672 | 0.0040 % | at most 2 % | 195.2 | -0.0069 |
 
-Over frequency the model was checked only against the curves of section 6, outside any row. At 1 MHz it gives 19.644 µA and -9.6 deg at typical (`make model-frequency`), where the transistors give 19.633 µA and -9.8 deg (`make plots`). At 5 MHz, just past the fitted band, it gives 15.621 µA against 15.949 µA, 2.1 % low. The model's amplitude and phase at every code and from 1 kHz to 5 MHz are recorded in doc/records/codes.md and doc/records/frequency.md.
+Over frequency the model was checked only against the curves of section 6, outside any row. At 1 MHz it gives 19.644 µA and -9.6 deg at typical (`make model-frequency`), where the transistors give 19.633 µA and -9.8 deg (`make plots`). At 5 MHz, just past the fitted band, it gives 15.608 µA against 15.949 µA, 2.1 % low. The model's amplitude and phase at every code and from 1 kHz to 5 MHz are recorded in doc/records/codes.md and doc/records/frequency.md.
 
 The planted fault ladder_unit_length draws the ladder's unit 1.645 µm long instead of 1.465 µm. In the CI run the model's amplitude at typical fell to 18.02 µA, and the project row model_amplitude (19.4 to 20.6 µA) caught it.
 
@@ -205,7 +205,7 @@ The core's ports are labelled on Metal3 in its top cell, as listed below.
 
 ## 10. Verification status
 
-The final CI run of 2026-12-23 ended `SIGNOFF PASS` on both configurations. `signoff run signoff/cirque_excite.toml` met every row of the specification and every project row, and caught both circuit faults: trim_bit_order (the trim pins wired in reverse, caught by function_typical at 22.4 %) and ladder_unit_length (caught by model_amplitude at 18.02 µA). `signoff run signoff/excite_core.toml` found no DRC error, an LVS match of 37 devices and 11 ports and zout_1meg_core of 195.1 kOhm, and caught the layout fault mim_plates by LVS. pytest ran 147 tests, all passed.
+The final CI run of 2026-12-23 ended `SIGNOFF PASS` on both configurations. `signoff run signoff/cirque_excite.toml` met every row of the specification and every project row, and caught both circuit faults: trim_bit_order (the trim pins wired in reverse, caught by function_typical at 22.4 %) and ladder_unit_length (caught by model_amplitude at 18.02 µA). `signoff run signoff/excite_core.toml` found no DRC error, an LVS match of 37 devices and 11 ports and zout_1meg_core of 195.1 kOhm, and caught the layout fault mim_plates by LVS. pytest ran 152 tests, all passed.
 
 signoff/pending, which CI prints, holds one item. It is not a row of the specification and does not fail sign-off, but it stays open.
 
