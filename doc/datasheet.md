@@ -151,7 +151,7 @@ model/cirque_excite.sv is a real-number SystemVerilog model of the macro for chi
     i_iout   = i_core - (v_iout - VREF) / R_OUT_OHM - C_OUT_F x dv_iout/dt
     H(s)     = (1 + s T_ZERO_S) / (1 + s / (w0 Q_LOOP) + s^2 / w0^2),  w0 = 2 pi F_LOOP_HZ
 
-The model bench (benches/model.tcl) takes the parameters at each corner from transistor runs of the CI netlist. GAIN is the AC transfer into a short at 1 kHz, times 10 kOhm. The loop terms are fitted to the normalised transfer up to 4.5 MHz, and the fit fails the bench when its largest misfit exceeds 2.5% or its best zero lies at the end of its grid. R_OUT_OHM and C_OUT_F come from the admittance at IOUT up to 1 MHz, and I_DC_A from a 20 µs transient with VIN at VREF.
+The model bench (benches/model.tcl) takes the parameters at each corner from transistor runs of the CI netlist. GAIN is the AC transfer into a short at 1 kHz, times 10 kOhm. The loop terms are fitted to the normalised transfer up to 4.5 MHz, and the fit fails the bench when its largest misfit exceeds 2.5%. R_OUT_OHM and C_OUT_F come from the admittance at IOUT up to 1 MHz, and I_DC_A from a 20 µs transient with VIN at VREF.
 
 The table below lists the parameters that the model bench wrote in the CI run. GAIN is the transfer at code 16 over 1/R_NOMINAL_OHM, so it carries the corner's spread of the ladder and of the loop gain.
 
@@ -169,7 +169,7 @@ The table below lists the parameters that the model bench wrote in the CI run. G
 
 The loop terms are a fit and not circuit constants. At typical and fast_hot the fit is a dominant pole near 6 MHz with a second pole near 100 MHz, and at fast_hot a right-half-plane zero at 57 MHz as well. At slow_cold a zero at 2.3 MHz nearly cancels a pole at 2.3 MHz, and the dominant pole lies at 7.3 MHz. The misfit is nearly flat in a weak zero, so the fit keeps the smallest zero whose misfit is within 0.1 % of the least, which keeps the shape from jumping between corners. The fits match the transistors' response within 1.0 % up to 4.5 MHz and within 1.7 % at 5 MHz (from the model bench's AC runs in the CI run). The parameters of one corner belong together and must not be interpolated one by one.
 
-The model is evaluated every STEP_S (1 ns by default), with H(s) discretised by the bilinear transform. The load is read once a step, so a resistive load R_L must keep R_L x C_OUT_F below STEP_S / 2 (about 5 kOhm at 1 ns); a larger load needs a longer step. Outside 3.0 to 3.6 V of supply or 8 to 12 µA of IBIAS, and while a trim bit is unknown, i_iout is NaN, the real-number form of X.
+The model is evaluated every STEP_S (1 ns by default), with H(s) discretised by the bilinear transform. The load is read once a step, so a resistive load R_L must keep R_L x C_OUT_F below STEP_S / 2 (about 5 kOhm at 1 ns), and a larger load needs a longer step. The testbench keeps a margin and refuses a load above 0.4 STEP_S / C_OUT_F, about 4 kOhm. Outside 3.0 to 3.6 V of supply or 8 to 12 µA of IBIAS, and while a trim bit is unknown, i_iout is NaN, the real-number form of X.
 
 The model's own testbench, model/tb_cirque_excite.sv, runs three copies of the model: 200 mV peak at VIN into a load (100 kHz into 1 kOhm at code 16 by default), 100 mV peak at 1 MHz forced on IOUT, and both at rest. It checks every output sample for a finite value, and checks the amplitude and phase of the load current and the magnitude and phase of the output impedance against the model's equations in closed form, as the model runs them (bilinear H(s), the capacitor's current as a backward difference, the load one step late), within 0.02% and 0.01 deg. It checks the offset against I_DC_A, and fails when its parameter file is missing or a parameter or setting is out of range (VIN from 100 Hz to 10 MHz). The model bench then compares the model's amplitude with the transistors' amplitude from a transient of the same run. That comparison is the specification's row model_agreement, at most 2% at each corner.
 
