@@ -377,18 +377,24 @@ proc parameter_table {runs} {
 # Record: amplitude and phase against code
 # ----------------------------------------------------------------------------
 
-proc record_codes {} {
-    set folder [file join $::out codes]
+# transistor runs at the record's corners, then one compiled model a corner
+proc corner_models {folder} {
     set runs [run_transistors $::record_corners 0 [file join $folder transistors]]
-
-    # one compiled model a corner
     foreach corner $::record_corners {
         set model [file join $folder $corner]
         file mkdir $model
         file copy -force [file join [dict get $runs $corner folder] cirque_excite_params.svh] $model
         compile_now $model
+    }
+    return $runs
+}
+
+proc record_codes {} {
+    set folder [file join $::out codes]
+    set runs [corner_models $folder]
+    foreach corner $::record_corners {
         for {set code 0} {$code < $::code_count} {incr code} {
-            submit [model_command $model $code $::test_freq_hz] [list store_code $corner $code]
+            submit [model_command [file join $folder $corner] $code $::test_freq_hz] [list store_code $corner $code]
         }
     }
     wait_jobs
@@ -473,14 +479,7 @@ proc store_code {corner code status text} {
 
 proc record_frequency {} {
     set folder [file join $::out frequency]
-    set runs [run_transistors $::record_corners 0 [file join $folder transistors]]
-
-    foreach corner $::record_corners {
-        set model [file join $folder $corner]
-        file mkdir $model
-        file copy -force [file join [dict get $runs $corner folder] cirque_excite_params.svh] $model
-        compile_now $model
-    }
+    set runs [corner_models $folder]
 
     # lowest frequencies first, as they take longest
     foreach freq_hz $::frequencies {

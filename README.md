@@ -30,10 +30,10 @@ The macro has eleven pins. TRIM4..TRIM0 are static while the driver runs. IOUT's
 
 | Pin | Direction | Range | Nominal | Function |
 |---|---|---|---|---|
-| AVDD | supply | 3.0 to 3.6 V | 3.3 V | positive supply, 218 µA at typical while driving |
+| AVDD | supply | 3.0 to 3.6 V | 3.3 V | positive supply, 218 µA at typical while driving (CI run, section 3) |
 | AVSS | ground | 0 V | 0 V | ground and substrate |
 | VIN | input | VREF ± 200 mV peak, 10 kHz to 1 MHz | VREF ± 200 mV | excitation voltage, from 1 kOhm or less |
-| VREF | input | AVDD / 2 | 1.65 V | mid-rail reference and ladder return, from 10 Ohm or less, carries up to 83 µA peak |
+| VREF | input | AVDD / 2 | 1.65 V | mid-rail reference and ladder return, from 10 Ohm or less, carries up to 83 µA peak (design review record, section 3.1) |
 | IBIAS | input | 8 to 12 µA | 10 µA | bias current sunk by the macro |
 | TRIM4..TRIM0 | input | 0 or AVDD | code 16 | trim code, AVDD-level CMOS, TRIM4 is the most significant bit |
 | IOUT | output | VREF ± 0.5 V (compliance) | 20 µA peak | excitation current, (VIN - VREF) / R_SEL |
@@ -71,7 +71,7 @@ Every row is met. What is not built yet is listed in signoff/pending, which CI p
 
 ## 4. Layout
 
-excite_core is drawn by layout/excite_core.py from the kit's PCells and measures 92.4 µm by 376.3 µm (34,751 µm²). The input pair, the folding sinks and the load mirror are common-centroid, and each output device is interleaved with its Z replica with dummies at the row ends. Guard rings surround the input pair and both halves of the output stage. `signoff run signoff/excite_core.toml` finds no DRC error, an LVS match of 37 devices and 11 ports, and extracts the capacitance that the models configuration then simulates. The picture below is made by `make picture`.
+excite_core is drawn by layout/excite_core.py from the kit's PCells and measures 92.4 µm by 376.3 µm (34,751 µm², as `make layout` printed it in the CI run of section 7). The input pair, the folding sinks and the load mirror are common-centroid, and each output device is interleaved with its Z replica with dummies at the row ends. Guard rings surround the input pair and both halves of the output stage. `signoff run signoff/excite_core.toml` finds no DRC error, an LVS match of 37 devices and 11 ports, and extracts the capacitance that the models configuration then simulates. The picture below is made by `make picture`.
 
 ![excite_core layout](doc/excite_core_layout.png)
 

@@ -1,6 +1,6 @@
 # cirque-excite datasheet
 
-cirque-excite is a trimmed excitation current driver for the bioimpedance channel of a wearable body-composition chip, built as a hard macro in IHP SG13G2 from sg13_hv MOS devices, rppd and rhigh resistors and cap_cmim capacitors. A 200 mV peak sine on VIN about the mid-rail reference VREF leaves IOUT as a 20 µA peak current into tissue, with an output impedance of at least 195 kOhm at 1 MHz over the corners. The amplitude is set by a 5-bit rppd trim ladder, trimmed once on the tester at 27 C and 3.3 V. The macro runs from one 3.0 to 3.6 V supply from -20 to 85 C.
+cirque-excite is a trimmed excitation current driver for the bioimpedance channel of a wearable body-composition chip, built as a hard macro in IHP SG13G2 from sg13_hv MOS devices, rppd and rhigh resistors and cap_cmim capacitors. A 200 mV peak sine on VIN about the mid-rail reference VREF leaves IOUT as a 20 µA peak current into tissue, with an output impedance of at least 195 kOhm at 1 MHz over the corners (CI run, section 5). The amplitude is set by a 5-bit rppd trim ladder, trimmed once on the tester at 27 C and 3.3 V. The macro runs from one 3.0 to 3.6 V supply from -20 to 85 C.
 
 ## 1. Description
 
@@ -187,7 +187,7 @@ The planted fault ladder_unit_length draws the ladder's unit 1.645 µm long inst
 
 ## 9. Layout
 
-excite_core is drawn by layout/excite_core.py from the kit's PCells and measures 92.4 µm by 376.3 µm (34,751 µm²). The input pair, the folding sinks and the load mirror are common-centroid, and each output device is interleaved with its Z replica, with dummies at the row ends. Guard rings surround the input pair and both halves of the output stage. `signoff run signoff/excite_core.toml` in the CI run found no DRC error and an LVS match of 37 devices and 11 ports. The bias block, the ladder and the top level are not drawn yet.
+excite_core is drawn by layout/excite_core.py from the kit's PCells and measures 92.4 µm by 376.3 µm (34,751 µm², as `make layout` printed it in the CI run). The input pair, the folding sinks and the load mirror are common-centroid, and each output device is interleaved with its Z replica, with dummies at the row ends. Guard rings surround the input pair and both halves of the output stage. `signoff run signoff/excite_core.toml` in the CI run found no DRC error and an LVS match of 37 devices and 11 ports. The bias block, the ladder and the top level are not drawn yet.
 
 The core's ports are labelled on Metal3 in its top cell, as listed below.
 

@@ -57,3 +57,15 @@ The model's closed-loop response was first fitted as (1 + b1 s) / (1 + a1 s + a2
 ## 14. Model output rang into 10 kOhm
 
 The model reads the load's voltage once a step, so a resistive load closes a loop through the output capacitance with a loop gain of R_L C_OUT / STEP_S. With 100 fF and 10 kOhm at a 1 ns step that is 1.0, and the testbench stopped at 172 ns on a non-finite output. The loop settles below 0.5, so the testbench refuses a load above 0.4 STEP_S / C_OUT_F (about 4 kOhm with the extracted core's 92 to 97 fF), the model's header states the bound, and the 1 kOhm of the agreement row is far inside it.
+
+## 15. Model testbench checked magnitudes only
+
+The first testbench compared the amplitude and the output impedance's magnitude with closed forms and printed the phase unchecked. A zero of the wrong sign (-8.45 deg in place of -9.60 deg at 1 MHz) and a capacitor current of the wrong sign both passed it. The closed forms now describe the model as it runs (H(s) at the bilinear transform's warped frequency, the capacitor's current as a backward difference, the load read one step late), and the testbench checks amplitude and phase of the load current and magnitude and phase of the output impedance within 0.02% and 0.01 deg. Both sign errors now fail it.
+
+## 16. Model testbench did not build in an older Icarus
+
+The testbench left its time loop with `break`, which Icarus 12 (Debian's, the fallback that .ci/run installs) refuses. The loop now ends on its own condition, and the testbench builds and gives the same figures in Icarus 12 and 13.
+
+## 17. First model step fed NaN back as the load's voltage
+
+The model puts out NaN until its first step, and the testbench set the load's voltage from that output half a step earlier, so every later step read a NaN at IOUT and the testbench stopped at 1.5 ns. The load's voltage stays at VREF until the model has stepped once.
