@@ -108,4 +108,4 @@ The sources are arranged as follows.
 
 ## 7. CI
 
-.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, installs Debian's Icarus Verilog if the machine has none, checks that ngspice, KLayout, signoff, iverilog and vvp are on the machine, then calls `make test`. The final CI run of 2026-12-23, at commit 33c6ec9, was made in a clean clone with an empty HOME on the 8-core machine, while the model's records took three cores beside it. It took 626 s in all, of which `make test` took 623 s and the spec check of the models configuration 550 s. pytest gave 152 passed. `signoff run signoff/cirque_excite.toml` ended `SIGNOFF PASS` and caught both of its planted faults, trim_bit_order (by function_typical) and ladder_unit_length (by model_amplitude, 18.02 µA). `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS`, with DRC, LVS, extraction and zout_1meg_core met and its layout fault (mim_plates) caught by LVS.
+.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, installs Debian's Icarus Verilog if the machine has none, checks that ngspice, KLayout, signoff, iverilog and vvp are on the machine, then calls `make test`. The final CI run of 2026-12-23, at commit 00264af, was made by .ci/run in a fresh clone under /tmp with an empty HOME on the 8-core machine. It took 501 s in all, of which `make test` took 497 s and the spec check of the models configuration 427 s. That clone had no shared/ beside it, so signoff's lock check read N/A there. The lock was compared (PASS) by the CI run at commit 33c6ec9, made beside shared/ with the same figures, and by `signoff lock` at 00264af. pytest gave 152 passed. `signoff run signoff/cirque_excite.toml` ended `SIGNOFF PASS` and caught both of its planted faults, trim_bit_order (by function_typical) and ladder_unit_length (by model_amplitude, 18.02 µA). `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS`, with DRC, LVS, extraction and zout_1meg_core met and its layout fault (mim_plates) caught by LVS.

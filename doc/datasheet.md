@@ -63,7 +63,7 @@ Every figure names the run that made it and the netlist that run simulated. The 
 
 | Run | Command | Netlist |
 |---|---|---|
-| CI | `signoff run signoff/cirque_excite.toml` in the final CI run of 2026-12-23 at commit 33c6ec9, three corners, ten fixed-seed mismatch samples where a row has them | extracted excite_core (capacitance only), schematic excite_bias, excite_ladder and top level |
+| CI | `signoff run signoff/cirque_excite.toml` in the final CI run of 2026-12-23 at commit 00264af, three corners, ten fixed-seed mismatch samples where a row has them | extracted excite_core (capacitance only), schematic excite_bias, excite_ladder and top level |
 | CI core | `signoff run signoff/excite_core.toml` in the same CI run | extracted excite_core alone |
 | crossing | `make crossing` of 2026-12-23, twelve crossing corners and slow_cold, no mismatch (design review record, section 4) | as CI |
 | mismatch | `make mismatch` of 2026-12-23, 100 samples at typical and slow_cold (design review record, section 5) | as CI |
