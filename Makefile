@@ -55,9 +55,12 @@ mismatch:
 	tclsh crossing/mismatch.tcl $(JOBS)
 
 # datasheet curves and their figures in doc/plots, three simulations at a time
+# PLOTS=impedance (or another curve's name) draws that curve alone
+PLOTS ?=
+
 plots:
 	python3 -m pip install -q --disable-pip-version-check matplotlib
-	python3 plots/plots.py
+	python3 plots/plots.py $(PLOTS)
 
 # model records in doc/records, three model runs at a time
 model-codes:

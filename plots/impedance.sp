@@ -1,4 +1,4 @@
-impedance: impedance at IOUT from 10 kHz to 10 MHz
+impedance: impedance at IOUT from 1 kHz to 10 MHz
 * ----------------------------------------------------------------------------
 * impedance.sp   Output impedance at IOUT, loop closed
 * ----------------------------------------------------------------------------
@@ -13,7 +13,7 @@ vprobe iout ret dc 0 ac 1
 
 .control
 save i(vprobe)
-ac dec 50 10k 10meg
+ac dec 50 1k 10meg
 
 * i(vprobe) flows out of IOUT, so the 1 V probe sees -1/i
 let zout      = -1/i(vprobe)

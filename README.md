@@ -86,7 +86,7 @@ Two commands serve day to day.
 
 The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice, KLayout, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows or parts stand in signoff/pending, the run ends `SIGNOFF OPEN`.
 
-Further targets are `make layout` (the GDS and its picture under build/layout), `make picture` (copies the picture to doc/) and `make generated` (rewrites the generated bench files from their generators). The runs outside CI are `make crossing` and `make mismatch` (design review record, sections 4 and 5), `make plots` (the datasheet's curves in doc/plots, which installs matplotlib from PyPI first), and the model's records `make model-codes`, `make model-frequency` and `make trim-yield` (doc/records).
+Further targets are `make layout` (the GDS and its picture under build/layout), `make picture` (copies the picture to doc/) and `make generated` (rewrites the generated bench files from their generators). The runs outside CI are `make crossing` and `make mismatch` (design review record, sections 4 and 5), `make plots` (the datasheet's curves in doc/plots, which installs matplotlib from PyPI first), and the model's records `make model-codes`, `make model-frequency` and `make trim-yield` (doc/records). `make plots PLOTS=impedance` draws one curve alone (any of transfer, impedance, loop_gain, distortion, trim_spread and ladder_law) and prints its figures, leaving doc/plots/curves.txt as it was.
 
 ## 6. Files
 
