@@ -91,4 +91,53 @@ xrd     comp REF  AVSS      rppd w=1u l=22.84u                 ; 5.94k, half the
 xccp    comp Y    cap_cmim w=28u l=28u                         ; 1.2 pF: 66 deg at the fastest crossing, 1.7% at 1 MHz
 xccn    comp ng   cap_cmim w=28u l=28u                         ; same on the NMOS gate, so Y and ng move together
 
+* ----------------------------------------------------------------------------
+* Current bound
+* ----------------------------------------------------------------------------
+
+* comp - VREF is twice the stages' net drive times xrd, so a window on comp
+* bounds IOUT at V_th / (2 xrd) and the bound follows the ladder's rppd. Each
+* clamp is a two-stage comparator whose output stage is off at its rail
+* inside the window, so it adds nothing to the gate nodes in normal use. Once
+* out of the window the first stage's R-C turns it into a P-I controller
+* that beats the OTA's full output current. The push clamp drives Y and the
+* pull clamp ng, the gate of the device that conducts in each fault, because
+* a current into the other gate had to cross the floating pair and left 16
+* deg of clamp margin at fast_hot.
+*
+* Matching for the layout: xrth1/xrtl1 and xrth2/xrtl2 are one width and
+* orientation, interleaved, since their ratio sets the bound. xmnh1/xmnh2,
+* xmph1/xmph2, xmpl1/xmpl2 and xmnl1/xmnl2 are common-centroid pairs, since
+* their offset moves the bound. xrd and the ladder's rppd units share width
+* and head design, as today.
+
+* thresholds, VREF +- 0.262 of the half supply
+xrth1   AVDD thi  AVSS rhigh w=1u l=274.4u                     ; 0.738 of the divider, 3 uA
+xrth2   thi  REF  AVSS rhigh w=1u l=97.4u                      ; 0.262: 0.39 V at 3.0 V clears the 0.371 V peak at 250 mV
+xrtl2   REF  tlo  AVSS rhigh w=1u l=97.4u                      ; same as xrth2
+xrtl1   tlo  AVSS AVSS rhigh w=1u l=274.4u                     ; same as xrth1
+
+* push clamp, comp above thi sources current into Y
+xmnht   hs   VBN  rht  AVSS sg13_hv_nmos w=22.5u l=4.5u ng=2  ; unit sink, 10 uA
+xrht    rht  AVSS AVSS      rppd w=1u l=38.65u                 ; unit degeneration
+xmnh1   ha   comp hs   AVSS sg13_hv_nmos w=2u l=2u            ; small gm for the clamp's crossover
+xmnh2   hd   thi  hs   AVSS sg13_hv_nmos w=2u l=2u            ; matched to xmnh1
+xmph2   hd   hd   AVDD AVDD sg13_hv_pmos w=4u l=4u            ; mirror diode
+xmph1   ha   hd   AVDD AVDD sg13_hv_pmos w=4u l=4u            ; pulls ha to AVDD inside the window
+xrzh    ha   hz   AVSS      rhigh w=1u l=84.5u                 ; 125k, proportional part
+xczh    hz   AVDD cap_cmim w=44u l=44u                         ; 3 pF, integrator zero near 0.4 MHz
+xmpi    Y    ha   ps1  AVDD sg13_hv_pmos w=8u l=1u            ; off with V_SG = 0 inside the window
+xrpi    ps1  AVDD AVSS      rppd w=1u l=77.3u                  ; 20k, sets the injector's gm, up to 45 uA at 3.0 V
+
+* pull clamp, comp below tlo sinks current from ng
+xmplt   ls   VBP  AVDD AVDD sg13_hv_pmos w=20u l=2u ng=2      ; unit source, 10 uA
+xmpl1   la   comp ls   ls   sg13_hv_pmos w=4u l=2u            ; n-well on ls, small gm as xmnh1
+xmpl2   ld   tlo  ls   ls   sg13_hv_pmos w=4u l=2u            ; matched to xmpl1
+xmnl2   ld   ld   AVSS AVSS sg13_hv_nmos w=2u l=4u            ; mirror diode
+xmnl1   la   ld   AVSS AVSS sg13_hv_nmos w=2u l=4u            ; pulls la to AVSS inside the window
+xrzl    la   lz   AVSS      rhigh w=1u l=84.5u                 ; same as xrzh
+xczl    lz   AVSS cap_cmim w=44u l=44u                         ; same as xczh
+xmni    ng   la   ns1  AVSS sg13_hv_nmos w=4u l=1u            ; off with V_GS = 0 inside the window
+xrni    ns1  AVSS AVSS      rppd w=1u l=77.3u                  ; same as xrpi
+
 .ends excite_core

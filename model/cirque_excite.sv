@@ -5,13 +5,20 @@
 // The driver is a transconductor followed by a Norton output:
 //
 //   R_SEL  = R_NOMINAL_OHM * (1 + (code - CODE_MIDDLE) / STEPS_PER_UNIT)
-//   i_core = GAIN / R_SEL * H(s) * (VIN - VREF) + I_DC_A
-//   I(IOUT) = i_core - (V(IOUT) - VREF) / R_OUT_OHM - C_OUT_F * dV(IOUT)/dt
+//   i_core = GAIN / R_SEL * H(s) * (VIN - VREF) + I_DC_A,
+//            clipped to -I_BOUND_SINK_A .. I_BOUND_SOURCE_A
+//   I(IOUT) = i_core * f(V(IOUT) - VREF) - (V(IOUT) - VREF) / R_OUT_OHM
+//             - C_OUT_F * dV(IOUT)/dt
+//
+// f is 1 inside the compliance window, VREF +- COMPLIANCE_V, and falls in a
+// straight line to 0 over FALL_HIGH_V above it and FALL_LOW_V below it, so
+// an open load settles near the transistors' own open-load voltage instead of
+// at i_core * R_OUT_OHM.
 //
 // H(s) = (1 + s T_ZERO_S) / (1 + s / (w0 Q_LOOP) + s^2 / w0^2), with
 // w0 = 2 pi F_LOOP_HZ, is the closed loop's response fitted to the
-// transistors. GAIN, I_DC_A, R_OUT_OHM, C_OUT_F and the loop terms are taken
-// per corner from transistor runs. I(IOUT) is the current that leaves IOUT.
+// transistors. GAIN, I_DC_A, R_OUT_OHM, C_OUT_F, the loop terms, the bounds
+// and the falls are taken per corner from transistor runs. I(IOUT) is the current that leaves IOUT.
 //
 // The model is evaluated every STEP_S. H(s) is discretised by the bilinear
 // transform, and the load's voltage at IOUT is read once a step, so a load is
@@ -40,6 +47,13 @@ module cirque_excite #(
     // output impedance
     parameter real    R_OUT_OHM      = 300.0e3,   // Ohm
     parameter real    C_OUT_F        = 90.0e-15,  // F
+
+    // current bound and compliance
+    parameter real    I_BOUND_SOURCE_A = 40.0e-6, // largest current out of IOUT, A
+    parameter real    I_BOUND_SINK_A   = 40.0e-6, // largest current into IOUT, A
+    parameter real    COMPLIANCE_V     = 0.5,     // V either side of VREF
+    parameter real    FALL_HIGH_V      = 1.0,     // V past the window's top to zero current
+    parameter real    FALL_LOW_V       = 1.0,     // V past the window's bottom to zero current
 
     // operating conditions
     parameter real    SUPPLY_MIN_V   = 3.0,
@@ -92,9 +106,12 @@ module cirque_excite #(
 
     initial begin
         if (!(GAIN > 0.0) || !(R_NOMINAL_OHM > 0.0) || !(R_OUT_OHM > 0.0) || C_OUT_F < 0.0 ||
-            !(F_LOOP_HZ > 0.0) || !(Q_LOOP > 0.0) || !(STEP_S > 0.0))
-            $fatal(1, "cirque_excite: parameters out of range (GAIN %g, R_OUT_OHM %g, F_LOOP_HZ %g, STEP_S %g)",
-                   GAIN, R_OUT_OHM, F_LOOP_HZ, STEP_S);
+            !(F_LOOP_HZ > 0.0) || !(Q_LOOP > 0.0) || !(STEP_S > 0.0) ||
+            !(I_BOUND_SOURCE_A > 0.0) || !(I_BOUND_SINK_A > 0.0) || !(COMPLIANCE_V > 0.0) ||
+            !(FALL_HIGH_V > 0.0) || !(FALL_LOW_V > 0.0))
+            $fatal(1, "cirque_excite: parameters out of range (GAIN %g, R_OUT_OHM %g, F_LOOP_HZ %g, STEP_S %g, I_BOUND_SOURCE_A %g, I_BOUND_SINK_A %g, COMPLIANCE_V %g, FALL_HIGH_V %g, FALL_LOW_V %g)",
+                   GAIN, R_OUT_OHM, F_LOOP_HZ, STEP_S, I_BOUND_SOURCE_A, I_BOUND_SINK_A, COMPLIANCE_V,
+                   FALL_HIGH_V, FALL_LOW_V);
         i_iout = not_a_number();
     end
 
@@ -103,6 +120,7 @@ module cirque_excite #(
     // ------------------------------------------------------------------------
 
     real r_sel, drive, shaped, i_core, i_resistive, i_capacitive;
+    real swing, share;
     bit  in_range;
 
     always #(STEP_NS) begin
@@ -121,6 +139,22 @@ module cirque_excite #(
         shaped_1 = shaped;
         i_core = GAIN / r_sel * shaped + I_DC_A;
 
+        // current bound
+        if (i_core > I_BOUND_SOURCE_A)
+            i_core = I_BOUND_SOURCE_A;
+        else if (i_core < -I_BOUND_SINK_A)
+            i_core = -I_BOUND_SINK_A;
+
+        // compliance
+        swing = v_iout - vref;
+        if (swing > COMPLIANCE_V)
+            share = 1.0 - (swing - COMPLIANCE_V) / FALL_HIGH_V;
+        else if (swing < -COMPLIANCE_V)
+            share = 1.0 - (-swing - COMPLIANCE_V) / FALL_LOW_V;
+        else
+            share = 1.0;
+        share = share > 0.0 ? share : 0.0;
+
         // output impedance
         if (!started) begin
             v_iout_last = v_iout;
@@ -130,7 +164,7 @@ module cirque_excite #(
         i_capacitive = C_OUT_F * (v_iout - v_iout_last) / STEP_S;
         v_iout_last  = v_iout;
 
-        i_iout = in_range ? i_core - i_resistive - i_capacitive : not_a_number();
+        i_iout = in_range ? i_core * share - i_resistive - i_capacitive : not_a_number();
     end
 
 endmodule

@@ -20,6 +20,8 @@ module tb_cirque_excite;
     localparam real SETTLE_S     = 5.0e-6;
     localparam real R_NOMINAL    = 10.0e3;
     localparam real IBIAS_A      = 10.0e-6;
+    localparam real CLIP_LOAD    = 1.0e3;
+    localparam real OPEN_C_F     = 20.0e-12;
 
     // ------------------------------------------------------------------------
     // Run settings
@@ -32,12 +34,16 @@ module tb_cirque_excite;
     real avdd, avss, vref, ibias;
     real vin_sine, v_load, v_forced;
     real i_load, i_forced, i_rest;
+    real v_clip_high, v_clip_low, v_open_high, v_open_low;
+    real i_clip_high, i_clip_low, i_open_high, i_open_low;
     logic [4:0] trim;
 
     // sine at VIN into the load
     cirque_excite #(
         .GAIN(GAIN), .I_DC_A(I_DC_A), .F_LOOP_HZ(F_LOOP_HZ), .Q_LOOP(Q_LOOP),
-        .T_ZERO_S(T_ZERO_S), .R_OUT_OHM(R_OUT_OHM), .C_OUT_F(C_OUT_F), .STEP_S(STEP_S)
+        .T_ZERO_S(T_ZERO_S), .R_OUT_OHM(R_OUT_OHM), .C_OUT_F(C_OUT_F), .STEP_S(STEP_S),
+        .I_BOUND_SOURCE_A(I_BOUND_SOURCE_A), .I_BOUND_SINK_A(I_BOUND_SINK_A),
+        .COMPLIANCE_V(COMPLIANCE_V), .FALL_HIGH_V(FALL_HIGH_V), .FALL_LOW_V(FALL_LOW_V)
     ) u_load (
         .avdd(avdd), .avss(avss), .vin(vin_sine), .vref(vref), .ibias(ibias),
         .trim(trim), .v_iout(v_load), .i_iout(i_load));
@@ -45,7 +51,9 @@ module tb_cirque_excite;
     // 100 mV at 1 MHz forced on IOUT
     cirque_excite #(
         .GAIN(GAIN), .I_DC_A(I_DC_A), .F_LOOP_HZ(F_LOOP_HZ), .Q_LOOP(Q_LOOP),
-        .T_ZERO_S(T_ZERO_S), .R_OUT_OHM(R_OUT_OHM), .C_OUT_F(C_OUT_F), .STEP_S(STEP_S)
+        .T_ZERO_S(T_ZERO_S), .R_OUT_OHM(R_OUT_OHM), .C_OUT_F(C_OUT_F), .STEP_S(STEP_S),
+        .I_BOUND_SOURCE_A(I_BOUND_SOURCE_A), .I_BOUND_SINK_A(I_BOUND_SINK_A),
+        .COMPLIANCE_V(COMPLIANCE_V), .FALL_HIGH_V(FALL_HIGH_V), .FALL_LOW_V(FALL_LOW_V)
     ) u_forced (
         .avdd(avdd), .avss(avss), .vin(vref), .vref(vref), .ibias(ibias),
         .trim(trim), .v_iout(v_forced), .i_iout(i_forced));
@@ -53,10 +61,50 @@ module tb_cirque_excite;
     // at rest
     cirque_excite #(
         .GAIN(GAIN), .I_DC_A(I_DC_A), .F_LOOP_HZ(F_LOOP_HZ), .Q_LOOP(Q_LOOP),
-        .T_ZERO_S(T_ZERO_S), .R_OUT_OHM(R_OUT_OHM), .C_OUT_F(C_OUT_F), .STEP_S(STEP_S)
+        .T_ZERO_S(T_ZERO_S), .R_OUT_OHM(R_OUT_OHM), .C_OUT_F(C_OUT_F), .STEP_S(STEP_S),
+        .I_BOUND_SOURCE_A(I_BOUND_SOURCE_A), .I_BOUND_SINK_A(I_BOUND_SINK_A),
+        .COMPLIANCE_V(COMPLIANCE_V), .FALL_HIGH_V(FALL_HIGH_V), .FALL_LOW_V(FALL_LOW_V)
     ) u_rest (
         .avdd(avdd), .avss(avss), .vin(vref), .vref(vref), .ibias(ibias),
         .trim(trim), .v_iout(vref), .i_iout(i_rest));
+
+    // VIN at either rail into 1 kOhm
+    cirque_excite #(
+        .GAIN(GAIN), .I_DC_A(I_DC_A), .F_LOOP_HZ(F_LOOP_HZ), .Q_LOOP(Q_LOOP),
+        .T_ZERO_S(T_ZERO_S), .R_OUT_OHM(R_OUT_OHM), .C_OUT_F(C_OUT_F), .STEP_S(STEP_S),
+        .I_BOUND_SOURCE_A(I_BOUND_SOURCE_A), .I_BOUND_SINK_A(I_BOUND_SINK_A),
+        .COMPLIANCE_V(COMPLIANCE_V), .FALL_HIGH_V(FALL_HIGH_V), .FALL_LOW_V(FALL_LOW_V)
+    ) u_clip_high (
+        .avdd(avdd), .avss(avss), .vin(avdd), .vref(vref), .ibias(ibias),
+        .trim(trim), .v_iout(v_clip_high), .i_iout(i_clip_high));
+
+    cirque_excite #(
+        .GAIN(GAIN), .I_DC_A(I_DC_A), .F_LOOP_HZ(F_LOOP_HZ), .Q_LOOP(Q_LOOP),
+        .T_ZERO_S(T_ZERO_S), .R_OUT_OHM(R_OUT_OHM), .C_OUT_F(C_OUT_F), .STEP_S(STEP_S),
+        .I_BOUND_SOURCE_A(I_BOUND_SOURCE_A), .I_BOUND_SINK_A(I_BOUND_SINK_A),
+        .COMPLIANCE_V(COMPLIANCE_V), .FALL_HIGH_V(FALL_HIGH_V), .FALL_LOW_V(FALL_LOW_V)
+    ) u_clip_low (
+        .avdd(avdd), .avss(avss), .vin(avss), .vref(vref), .ibias(ibias),
+        .trim(trim), .v_iout(v_clip_low), .i_iout(i_clip_low));
+
+    // VIN at either peak into an open IOUT, OPEN_C_F of wiring only
+    cirque_excite #(
+        .GAIN(GAIN), .I_DC_A(I_DC_A), .F_LOOP_HZ(F_LOOP_HZ), .Q_LOOP(Q_LOOP),
+        .T_ZERO_S(T_ZERO_S), .R_OUT_OHM(R_OUT_OHM), .C_OUT_F(C_OUT_F), .STEP_S(STEP_S),
+        .I_BOUND_SOURCE_A(I_BOUND_SOURCE_A), .I_BOUND_SINK_A(I_BOUND_SINK_A),
+        .COMPLIANCE_V(COMPLIANCE_V), .FALL_HIGH_V(FALL_HIGH_V), .FALL_LOW_V(FALL_LOW_V)
+    ) u_open_high (
+        .avdd(avdd), .avss(avss), .vin(vref + VIN_PEAK_V), .vref(vref), .ibias(ibias),
+        .trim(trim), .v_iout(v_open_high), .i_iout(i_open_high));
+
+    cirque_excite #(
+        .GAIN(GAIN), .I_DC_A(I_DC_A), .F_LOOP_HZ(F_LOOP_HZ), .Q_LOOP(Q_LOOP),
+        .T_ZERO_S(T_ZERO_S), .R_OUT_OHM(R_OUT_OHM), .C_OUT_F(C_OUT_F), .STEP_S(STEP_S),
+        .I_BOUND_SOURCE_A(I_BOUND_SOURCE_A), .I_BOUND_SINK_A(I_BOUND_SINK_A),
+        .COMPLIANCE_V(COMPLIANCE_V), .FALL_HIGH_V(FALL_HIGH_V), .FALL_LOW_V(FALL_LOW_V)
+    ) u_open_low (
+        .avdd(avdd), .avss(avss), .vin(vref - VIN_PEAK_V), .vref(vref), .ibias(ibias),
+        .trim(trim), .v_iout(v_open_low), .i_iout(i_open_low));
 
     // ------------------------------------------------------------------------
     // Checks
@@ -103,6 +151,29 @@ module tb_cirque_excite;
         divide(GAIN / r_sel * h_re, GAIN / r_sel * h_im, den_re, den_im, t_re, t_im);
     endtask
 
+    // core current at DC, clipped to the bound
+    function automatic real core_current(input real drive, input real r_sel);
+        real current;
+        current = GAIN / r_sel * drive + I_DC_A;
+        if (current > I_BOUND_SOURCE_A)
+            current = I_BOUND_SOURCE_A;
+        if (current < -I_BOUND_SINK_A)
+            current = -I_BOUND_SINK_A;
+        return current;
+    endfunction
+
+    // IOUT - VREF with IOUT open, where the core current times the compliance
+    // share meets the output resistance's current
+    function automatic real open_voltage(input real current, input real fall);
+        real magnitude, swing;
+        magnitude = current > 0.0 ? current : -current;
+        if (magnitude * R_OUT_OHM <= COMPLIANCE_V)
+            swing = magnitude * R_OUT_OHM;
+        else
+            swing = magnitude * (1.0 + COMPLIANCE_V / fall) / (1.0 / R_OUT_OHM + magnitude / fall);
+        return current > 0.0 ? swing : -swing;
+    endfunction
+
     // impedance into IOUT, in Ohm
     task automatic output_impedance(input real freq, output real z_re, z_im);
         real w;
@@ -124,6 +195,7 @@ module tb_cirque_excite;
     integer load_count = 0, forced_count = 0, rest_count = 0;
     real amplitude, phase_deg, zout, zout_phase_deg, offset;
     real r_sel, expected_re, expected_im, expected, expected_phase;
+    real clip_source, clip_sink, open_high, open_low;
 
     initial begin
         void'($value$plusargs("code=%d", code));
@@ -133,6 +205,8 @@ module tb_cirque_excite;
         require(finite(freq_hz) && freq_hz >= 100.0 && freq_hz <= 10.0e6, "freq_hz out of 100 Hz..10 MHz");
         require(finite(rload_ohm) && rload_ohm >= 0.0 && rload_ohm <= 100.0e3, "rload_ohm out of 0..100 kOhm");
         require(rload_ohm * C_OUT_F < 0.4 * STEP_S, "rload_ohm too large for C_OUT_F at a 1 ns step");
+        require(rload_ohm * GAIN * VIN_PEAK_V / (R_NOMINAL * (1.0 + (code - 16) / 80.0)) < COMPLIANCE_V,
+                "rload_ohm takes IOUT out of the compliance window");
 
         // parameters from the run folder
         require(finite(SUPPLY_V) && SUPPLY_V >= 3.0 && SUPPLY_V <= 3.6, "SUPPLY_V missing or out of 3.0..3.6 V");
@@ -160,6 +234,10 @@ module tb_cirque_excite;
         vin_sine = vref;
         v_load   = vref;
         v_forced = vref;
+        v_clip_high = vref;
+        v_clip_low  = vref;
+        v_open_high = vref;
+        v_open_low  = vref;
 
         #(STEP_S * 0.5e9);
         t = $realtime * 1.0e-9;
@@ -167,7 +245,8 @@ module tb_cirque_excite;
             t = $realtime * 1.0e-9;
 
             if ($realtime > STEP_S * 1.0e9) begin
-                require(finite(i_load) && finite(i_forced) && finite(i_rest),
+                require(finite(i_load) && finite(i_forced) && finite(i_rest) &&
+                        finite(i_clip_high) && finite(i_clip_low) && finite(i_open_high) && finite(i_open_low),
                         $sformatf("output not finite at %g s", t));
             end
 
@@ -191,6 +270,12 @@ module tb_cirque_excite;
                 vin_sine = vref + VIN_PEAK_V * $sin(2.0 * PI * freq_hz * (t + STEP_S * 0.5));
                 v_load   = t > STEP_S ? vref + rload_ohm * i_load : vref;
                 v_forced = vref + ZOUT_PEAK_V * $sin(2.0 * PI * ZOUT_FREQ_HZ * (t + STEP_S * 0.5));
+                v_clip_high = t > STEP_S ? vref + CLIP_LOAD * i_clip_high : vref;
+                v_clip_low  = t > STEP_S ? vref + CLIP_LOAD * i_clip_low : vref;
+                if (t > STEP_S) begin
+                    v_open_high += i_open_high * STEP_S / OPEN_C_F;
+                    v_open_low  += i_open_low * STEP_S / OPEN_C_F;
+                end
                 #(STEP_S * 1.0e9);
             end
         end
@@ -231,11 +316,44 @@ module tb_cirque_excite;
         require(offset > I_DC_A - 1.0e-12 && offset < I_DC_A + 1.0e-12,
                 $sformatf("offset %g A, I_DC_A is %g A", offset, I_DC_A));
 
+        // VIN at a rail: the bound, less what the output resistance takes
+        expected = core_current(avdd - vref, r_sel);
+        require(CLIP_LOAD * (expected > 0.0 ? expected : -expected) < COMPLIANCE_V,
+                "the bound into 1 kOhm leaves the compliance window");
+        expected = expected / (1.0 + CLIP_LOAD / R_OUT_OHM);
+        clip_source = i_clip_high;
+        require(clip_source > expected - 1.0e-6 * (expected > 0.0 ? expected : -expected) - 1.0e-15 &&
+                clip_source < expected + 1.0e-6 * (expected > 0.0 ? expected : -expected) + 1.0e-15,
+                $sformatf("current with VIN at AVDD %g A, equations give %g A", clip_source, expected));
+
+        expected = core_current(avss - vref, r_sel);
+        require(CLIP_LOAD * (expected > 0.0 ? expected : -expected) < COMPLIANCE_V,
+                "the bound into 1 kOhm leaves the compliance window");
+        expected = expected / (1.0 + CLIP_LOAD / R_OUT_OHM);
+        clip_sink = i_clip_low;
+        require(clip_sink > expected - 1.0e-6 * (expected > 0.0 ? expected : -expected) - 1.0e-15 &&
+                clip_sink < expected + 1.0e-6 * (expected > 0.0 ? expected : -expected) + 1.0e-15,
+                $sformatf("current with VIN at AVSS %g A, equations give %g A", clip_sink, expected));
+
+        // IOUT open: settled inside the supply
+        open_high = v_open_high - vref;
+        expected = open_voltage(core_current(VIN_PEAK_V, r_sel), FALL_HIGH_V);
+        require(open_high > expected - 1.0e-4 && open_high < expected + 1.0e-4,
+                $sformatf("open IOUT at %g V from VREF, equations give %g V", open_high, expected));
+        open_low = v_open_low - vref;
+        expected = open_voltage(core_current(-VIN_PEAK_V, r_sel), FALL_LOW_V);
+        require(open_low > expected - 1.0e-4 && open_low < expected + 1.0e-4,
+                $sformatf("open IOUT at %g V from VREF, equations give %g V", open_low, expected));
+
         $display("amplitude_ua = %.5f", amplitude * 1.0e6);
         $display("phase_deg = %.4f", phase_deg);
         $display("zout_1meg_kohm = %.3f", zout * 1.0e-3);
         $display("zout_1meg_phase_deg = %.4f", zout_phase_deg);
         $display("offset_ua = %.5f", offset * 1.0e6);
+        $display("clip_source_ua = %.5f", clip_source * 1.0e6);
+        $display("clip_sink_ua = %.5f", clip_sink * 1.0e6);
+        $display("open_high_v = %.5f", open_high);
+        $display("open_low_v = %.5f", open_low);
         $display("tb_cirque_excite: PASS");
         $finish;
     end

@@ -48,7 +48,8 @@ set corner_labels {
     slow_cold {ss, wcs passives, 3.0 V, -20 C}
     fast_hot  {ff, bcs passives, 3.6 V, 85 C}
 }
-set parameter_names {SUPPLY_V GAIN I_DC_A F_LOOP_HZ Q_LOOP T_ZERO_S R_OUT_OHM C_OUT_F}
+set parameter_names {SUPPLY_V GAIN I_DC_A F_LOOP_HZ Q_LOOP T_ZERO_S R_OUT_OHM C_OUT_F
+    I_BOUND_SOURCE_A I_BOUND_SINK_A COMPLIANCE_V FALL_HIGH_V FALL_LOW_V}
 
 # ----------------------------------------------------------------------------
 # Checks and files
@@ -116,7 +117,7 @@ proc read_parameters {path} {
 proc write_parameters {path parameters title} {
     set text "// cirque_excite_params.svh   $title\n"
     foreach name $::parameter_names {
-        append text [format "localparam real %-9s = %.10g;\n" $name [dict get $parameters $name]]
+        append text [format "localparam real %-16s = %.10g;\n" $name [dict get $parameters $name]]
     }
     write_text $path $text
 }

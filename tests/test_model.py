@@ -93,6 +93,27 @@ def test_output_impedance_offset_and_load(tmp_path):
     assert figures["amplitude_ua"] == pytest.approx(19.736, abs=0.005)
 
 
+# VIN at a rail into 1 kOhm, and IOUT open at either peak
+def test_bound_and_open_load(tmp_path):
+    figures = run_case(tmp_path, "bound.svh", "+rload_ohm=1e3")
+
+    assert figures["clip_source_ua"] == pytest.approx(40.0 / (1 + 1 / 300), abs=1e-4)
+    assert figures["clip_source_ua"] == pytest.approx(39.8671, abs=1e-4)
+    assert figures["clip_sink_ua"] == pytest.approx(-41.8605, abs=1e-4)
+    assert figures["open_high_v"] == pytest.approx(1.28571, abs=1e-4)
+    assert figures["open_low_v"] == pytest.approx(-1.41667, abs=1e-4)
+    assert figures["amplitude_ua"] == pytest.approx(20.0 / (1 + 1 / 300), abs=0.005)
+
+
+# the bound and the window leave a sine inside them untouched
+def test_bound_leaves_the_sine(tmp_path):
+    figures = run_case(tmp_path, "flat.svh", "+code=0", "+rload_ohm=0")
+
+    assert figures["amplitude_ua"] == pytest.approx(25.0, abs=0.002)
+    assert figures["clip_source_ua"] == pytest.approx(40.0, abs=1e-4)
+    assert figures["open_high_v"] == pytest.approx(1.5, abs=1e-3)
+
+
 # ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
@@ -127,6 +148,7 @@ def test_parameter_that_is_not_finite_fails(tmp_path):
         ("flat.svh", "+freq_hz=20e6"),
         ("flat.svh", "+rload_ohm=-5"),
         ("double_pole.svh", "+rload_ohm=10e3"),
+        ("flat.svh", "+rload_ohm=30e3"),
     ],
 )
 def test_settings_out_of_range_fail(tmp_path, case, plusarg):
