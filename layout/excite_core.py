@@ -4,8 +4,8 @@
 #
 # Sizes come from the schematic by instance name. Every device stands in a
 # row of PCells. Source and drain strips drop on Metal1 to Metal2 tracks under
-# their row, gates rise to tracks over it, and the tracks run left to one
-# Metal3 column for each net.
+# their row and gates rise to tracks over it. A net with tracks in more than
+# one channel, or a port, has them run left to a Metal3 column of its own.
 
 import itertools
 import math
@@ -23,7 +23,7 @@ CELL      = setting('cell', 'excite_core')
 SCHEMATIC = setting('schematic', 'circuit/excite_core.sp')
 GDS       = setting('gds', 'build/layout/excite_core.gds')
 PNG       = setting('png', 'build/layout/excite_core.png')
-PARTS     = setting('parts', 'ota,classab,output,compensation').split(',')
+PARTS     = setting('parts', 'ota,classab,output,compensation,bound').split(',')
 
 # ----------------------------------------------------------------------------
 # Layers and rules
@@ -189,10 +189,12 @@ class Mos:
 
 
 class Resistor:
-    """An rppd folded into series legs joined by Metal1 at alternate ends."""
+    """An rppd or rhigh folded into series legs joined by Metal1 at alternate
+    ends."""
 
     def __init__(self, device, legs):
         PLACED.add(device.name)
+        self.model = device.model
         self.w = device.w
         self.leg = round(device.l / legs / 0.005) * 0.005
         self.legs = legs
@@ -205,7 +207,7 @@ class Resistor:
 
     def draw(self, x, y):
         for index in range(self.legs):
-            pcell('rppd', x + index * self.pitch, y + 0.43, w=um(self.w), l=um(self.leg))
+            pcell(self.model, x + index * self.pitch, y + 0.43, w=um(self.w), l=um(self.leg))
         for index in range(self.legs - 1):
             left = x + index * self.pitch
             if index % 2 == 0:
@@ -216,6 +218,54 @@ class Resistor:
         far = Pin(last, y + self.height - 0.15, 'up', self.ends[1], 0.26) if self.legs % 2 else \
             Pin(last, y + 0.15, 'down', self.ends[1], 0.26)
         return [Pin(x + self.w / 2, y + 0.15, 'down', self.ends[0], 0.26), far]
+
+
+class Interleaved:
+    """Resistors of one kind and width cut into legs of near equal length,
+    the legs of all of them spread over one row, with a dummy leg on the body
+    net at each end. No leg abuts another of its own resistor, so every join
+    runs on a track of its own."""
+
+    def __init__(self, names):
+        devices = [DEVICES[name] for name in names]
+        kinds = {(device.model, device.w) for device in devices}
+        if len(kinds) != 1:
+            raise RuntimeError(f'{names} mix kinds or widths {sorted(kinds)}')
+        self.model, self.w = kinds.pop()
+        self.body = devices[0].nets[2]
+
+        # legs in order of their centres within their own resistor
+        legs = []
+        for rank, device in enumerate(devices):
+            PLACED.add(device.name)
+            count = max(1, math.ceil(device.l / MAX_LEG - 1e-9))
+            length = round(device.l / count / 0.005) * 0.005
+            nodes = [device.nets[0]] + [f'{device.name}_{index}' for index in range(1, count)] + [device.nets[1]]
+            for index in range(count):
+                ends = nodes[index:index + 2]
+                if index % 2:
+                    ends.reverse()
+                centre = (index + 0.5) / count
+                tie = rank if centre < 0.5 else -rank
+                legs.append(((round(centre, 6), tie), length, ends))
+        legs.sort(key=lambda leg: leg[0])
+        self.legs = [(length, ends) for _, length, ends in legs]
+        dummy = max(length for length, _ in self.legs)
+        self.legs = [(dummy, [self.body] * 2)] + self.legs + [(dummy, [self.body] * 2)]
+
+        self.pitch = self.w + 1.0
+        self.width = len(self.legs) * self.pitch - 1.0
+        self.height = self.active = dummy + 0.86
+        self.nets = {'down': [ends[0] for _, ends in self.legs], 'up': [ends[1] for _, ends in self.legs]}
+
+    def draw(self, x, y):
+        pins = []
+        for index, (length, (bottom, top)) in enumerate(self.legs):
+            left = x + index * self.pitch
+            pcell(self.model, left, y + 0.43, w=um(self.w), l=um(length))
+            pins.append(Pin(left + self.w / 2, y + 0.15, 'down', bottom, 0.26))
+            pins.append(Pin(left + self.w / 2, y + length + 0.71, 'up', top, 0.26))
+        return pins
 
 
 class Tap:
@@ -367,9 +417,18 @@ def build(rows, rings):
     nets = sorted({net for row in rows for piece in row.pieces for side in piece.nets.values() for net in side}
                   | {row.body for row in rows if row.body} | {net for row in rows for net in row.extra}
                   | {net for ring in rings for _, net in ring.kinds})
-    column = {net: index * COLUMN_PITCH for index, net in enumerate(nets)}
+
+    # a Metal3 column only for a port or a net in more than one channel
+    channels = {}
+    for row in rows:
+        down = [net for piece in row.pieces for net in piece.nets['down']] + row.extra + [row.body] * row.taps
+        up = [net for piece in row.pieces for net in piece.nets['up']]
+        for net in set(down) | set(up):
+            channels[net] = channels.get(net, 0) + (net in down) + (net in up)
+    joined = [net for net in nets if channels.get(net, 0) > 1 or net in PORTS]
+    column = {net: index * COLUMN_PITCH for index, net in enumerate(joined)}
     deepest = max([len(ring.kinds) for ring in rings] + [0])
-    x0 = len(nets) * COLUMN_PITCH + RING_SPACE + deepest * (RING_WIDTH + RING_SPACE) + 1.0
+    x0 = len(joined) * COLUMN_PITCH + RING_SPACE + deepest * (RING_WIDTH + RING_SPACE) + 1.0
     tracks, pins, spans, y = [], [], {}, 0.0
 
     def channel(names, y):
@@ -464,14 +523,13 @@ def build(rows, rings):
         mine = [(track, width) for name, track, width in tracks if name == net]
         if not mine:
             continue
-        joined = len(mine) > 1 or net in PORTS
         for track, width in mine:
             low, high = reach[net, track]
-            if joined:
+            if net in column:
                 low = column[net]
                 square('Via2', low, track, 0.19)
             box('Metal2', low - 0.2, track - width / 2, high + 0.2, track + width / 2)
-        if joined:
+        if net in column:
             ys = [track for track, _ in mine]
             box('Metal3', column[net] - 0.15, min(ys) - 0.4, column[net] + 0.15, max(ys) + 0.4)
             if net in PORTS:
@@ -543,8 +601,10 @@ def by_body(prefix, names):
     for (model, body), pieces in sorted(groups.items(), key=lambda item: (item[0][0], item[0][1] not in RAILS)):
         rows.append(Row(f'{prefix}_{body}', pieces, body, well=model == 'sg13_hv_pmos'))
     resistors = [resistor(name) for name in names if DEVICES[name].model == 'rppd']
+    highs = [resistor(name) for name in names if DEVICES[name].model == 'rhigh']
     capacitors = [Mim(DEVICES[name]) for name in names if DEVICES[name].model == 'cap_cmim']
-    return ([Row(f'{prefix}_res', resistors)] if resistors else []) + rows + \
+    return ([Row(f'{prefix}_res', resistors)] if resistors else []) + \
+        ([Row(f'{prefix}_rhigh', highs)] if highs else []) + rows + \
         ([Row(f'{prefix}_cap', capacitors, None)] if capacitors else [])
 
 
@@ -584,14 +644,59 @@ def compensation():
     return by_body('comp', present(*COMPENSATION)), []
 
 # ----------------------------------------------------------------------------
+# Current bound
+# ----------------------------------------------------------------------------
+
+# Like the compensation, the bound stands in a list of names, so a resized
+# device needs no change here and an added one only its name.
+#
+# The legs of the four threshold resistors are spread over one row, each
+# resistor's centred on the row's middle, because the ratio of xrth2 to xrth1
+# (and of xrtl2 to xrtl1) sets the bound and rhigh has a large tempco. Each comparator pair (xmnh1/xmnh2, xmpl1/xmpl2) and each mirror pair
+# (xmph1/xmph2, xmnl1/xmnl2) is common-centroid (A BB A between dummies),
+# since their offset moves the bound. A one-finger device of such a pair is
+# drawn as two fingers of half its width, which LVS merges back.
+
+THRESHOLDS = ['xrth1', 'xrth2', 'xrtl2', 'xrtl1']
+PAIRS      = [('xmnh1', 'xmnh2'), ('xmnl1', 'xmnl2'), ('xmph1', 'xmph2'), ('xmpl1', 'xmpl2')]
+BOUND      = ['xmnht', 'xrht', 'xmpi', 'xrpi', 'xrzh', 'xczh',
+              'xmplt', 'xmni', 'xrni', 'xrzl', 'xczl'] + THRESHOLDS + [name for pair in PAIRS for name in pair]
+
+
+def centroid_pair(a, b):
+    for name in (a, b):
+        device = DEVICES[name]
+        if device.ng == 1 and device.finger >= 0.6:
+            device.ng = 2
+    return shared(a, b)
+
+
+def bound():
+    rows = []
+    thresholds = present(*THRESHOLDS)
+    if thresholds:
+        rows.append(Row('bound_thresholds', [Interleaved(thresholds)]))
+
+    # matched pairs by kind and body, a lone partner goes to by_body
+    groups = {}
+    for pair in PAIRS:
+        if len(present(*pair)) == 2:
+            device = DEVICES[pair[0]]
+            groups.setdefault((device.model, device.nets[3]), []).append(centroid_pair(*pair))
+    for (model, body), pieces in sorted(groups.items()):
+        rows.append(Row(f'bound_pairs_{body}', pieces, body, well=model == 'sg13_hv_pmos'))
+
+    return rows + by_body('bound', [name for name in present(*BOUND) if name not in PLACED]), []
+
+# ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
 
 
 # Class-AB control is made last because it takes what the others leave.
-SECTIONS = {'ota': ota, 'output': output, 'compensation': compensation, 'classab': class_ab}
+SECTIONS = {'ota': ota, 'output': output, 'compensation': compensation, 'bound': bound, 'classab': class_ab}
 made  = {part: SECTIONS[part]() for part in SECTIONS if part in PARTS}
-stack = [made[part] for part in ('ota', 'classab', 'output', 'compensation') if part in made]
+stack = [made[part] for part in ('ota', 'classab', 'output', 'compensation', 'bound') if part in made]
 build([row for rows, _ in stack for row in rows], [ring for _, rings in stack for ring in rings])
 
 unplaced = sorted(set(DEVICES) - PLACED)
