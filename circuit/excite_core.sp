@@ -127,7 +127,7 @@ xmph1   ha   hd   AVDD AVDD sg13_hv_pmos w=4u l=4u            ; pulls ha to AVDD
 xrzh    ha   hz   AVSS      rhigh w=1u l=84.5u                 ; 125k, proportional part
 xczh    hz   AVDD cap_cmim w=44u l=44u                         ; 3 pF, integrator zero near 0.4 MHz
 xmpi    Y    ha   ps1  AVDD sg13_hv_pmos w=8u l=1u            ; off with V_SG = 0 inside the window
-xrpi    ps1  AVDD AVSS      rppd w=1u l=77.3u                  ; 20k, sets the injector's gm, up to 45 uA at 3.0 V
+xrpi    ps1  AVDD AVSS      rppd w=1u l=77.3u                  ; 20k for the clamp gm, 21 uA in the fault at slow_cold with ha 0.5 V above its floor
 
 * pull clamp, comp below tlo sinks current from ng
 xmplt   ls   VBP  AVDD AVDD sg13_hv_pmos w=20u l=2u ng=2      ; unit source, 10 uA
