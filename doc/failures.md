@@ -69,3 +69,23 @@ The testbench left its time loop with `break`, which Icarus 12 (Debian's, the fa
 ## 17. First model step fed NaN back as the load's voltage
 
 The model puts out NaN until its first step, and the testbench set the load's voltage from that output half a step earlier, so every later step read a NaN at IOUT and the testbench stopped at 1.5 ns. The load's voltage stays at VREF until the model has stepped once.
+
+## 18. Bound attempt 1: each clamp on the far gate
+
+The first current bound put each window clamp's current into the gate of the device that is off in its fault (the push clamp into ng, the pull clamp out of Y), with 50 kOhm and 2 pF in its proportional-plus-integral network. The pull clamp's own loop had 16 deg of margin at fast_hot and 31 deg at typical, and a step of VIN to a rail rang for about six cycles, because the clamp's current had to cross the floating pair before it reached the conducting gate. Each clamp now drives the gate of the device that conducts in its fault (the push clamp into Y, the pull clamp out of ng), which gave 47 and 60 deg.
+
+## 19. Bound attempt 2: clamp crossover at 10 MHz in the cold
+
+With 100 kOhm and 2 pF and wide comparator pairs the clamp loops held at typical and fast_hot, but kept 41 deg at slow_cold and 32 deg at the fastest crossing (ff, -20 C, 3.0 V, MIM bcs, rppd wcs, IBIAS 12 uA), where the clamp's crossover rose to 10 MHz. The pairs were narrowed to 2 and 4 um and the network set to 125 kOhm and 3 pF, which leaves at least 63 deg at every case tried (loop broken at the injector's gate, scratch AC runs on the schematic).
+
+## 20. Bound attempt 3: threshold at 3/11 of the half supply
+
+Thresholds at VREF +- 3/11 of the half supply bounded IOUT at 46.5 uA at fast_hot, over the 45 uA target. At 0.262 of the half supply the bound is 43.8 uA there on the schematic, and the lower threshold still sits 22 mV above the compensation node's 0.371 V excursion for a 250 mV peak at code 0 and 3.0 V. The reference follows the supply (3.0 to 3.6 V), which leaves those two margins small.
+
+## 21. Noise bench measured IOUT against ground
+
+The noise bench chose its output node with `if $node eq iout`, which compares vectors and not strings, so the IOUT run fell through to `noise v(iout)` against ground and counted the return resistor's noise (8.59 pA/rtHz in place of 7.72 at typical). The comparison is now `strcmp`. Vectors made with `let` in one analysis's plot also vanished after the next analysis; the bench now keeps its flags with `set` and returns to the operating point's plot before reading them.
+
+## 22. Load bench's settling check tripped on its own step
+
+At a step of a twentieth of a period the load bench's amplitude moved 0.047% from one window to the next and tripped its own 0.05% settling check. At a fiftieth of a period the amplitude change is within 0.0001% of a run at a two-hundredth. A run shorter than two windows had also let `meas integ` take a negative start time and return a figure; the bench now refuses such a run.
