@@ -5,7 +5,8 @@
 # Sizes come from the schematic by instance name. Every device stands in a
 # row of PCells. Source and drain strips drop on Metal1 to Metal2 tracks under
 # their row and gates rise to tracks over it. A net with tracks in more than
-# one channel, or a port, has them run left to a Metal3 column of its own.
+# one channel, or a port, has them run left to a Metal3 column of its own,
+# and nets whose tracks lie apart in height take turns on one column.
 
 import itertools
 import math
@@ -51,6 +52,7 @@ TRACK_WIDTH  = 0.3
 RAIL_WIDTH   = 0.6
 TRACK_SPACE  = 0.4
 COLUMN_PITCH = 0.8
+COLUMN_CLEAR = 2.0      # between two nets' tracks on one column
 ROW_CLEAR    = 0.8      # from a row to its nearest track
 CHANNEL_GAP  = 1.4      # between the channels of two rows
 RING_WIDTH   = 0.78
@@ -226,7 +228,7 @@ class Interleaved:
     net at each end. No leg abuts another of its own resistor, so every join
     runs on a track of its own."""
 
-    def __init__(self, names):
+    def __init__(self, names, longest=MAX_LEG):
         devices = [DEVICES[name] for name in names]
         kinds = {(device.model, device.w) for device in devices}
         if len(kinds) != 1:
@@ -238,7 +240,7 @@ class Interleaved:
         legs = []
         for rank, device in enumerate(devices):
             PLACED.add(device.name)
-            count = max(1, math.ceil(device.l / MAX_LEG - 1e-9))
+            count = max(1, math.ceil(device.l / longest - 1e-9))
             length = round(device.l / count / 0.005) * 0.005
             nodes = [device.nets[0]] + [f'{device.name}_{index}' for index in range(1, count)] + [device.nets[1]]
             for index in range(count):
@@ -283,17 +285,33 @@ class Tap:
         return [Pin(x + self.width / 2, y + 0.2, 'down', self.net, 0.26)]
 
 
+class Gap:
+    """Room at the start of a row."""
+
+    def __init__(self, width):
+        self.width = width
+        self.height = self.active = 0.0
+        self.nets = {'down': [], 'up': []}
+
+    def draw(self, x, y):
+        return []
+
+
 class Mim:
-    """A cap_cmim, its Metal5 plate and its TopMetal1 plate led down to Metal1."""
+    """A cap_cmim, its Metal5 plate and its TopMetal1 plate led down to Metal1.
+    A MIM drawn over keeps only its leads in the row, and its plates stand
+    over the rows that follow."""
 
     LEAD = 4.0
 
-    def __init__(self, device):
+    def __init__(self, device, over=False):
         PLACED.add(device.name)
+        self.name = device.name
         self.w, self.l = device.w, device.l
         self.plates = device.nets[:2]
         self.width = self.w + 1.2
-        self.height = self.active = self.l + 1.2 + self.LEAD
+        self.reach = self.l + 1.2 + self.LEAD
+        self.height = self.active = self.LEAD if over else self.reach
         self.nets = {'down': [self.plates[1], self.plates[0]], 'up': []}
 
     def draw(self, x, y):
@@ -426,10 +444,8 @@ def build(rows, rings):
         for net in set(down) | set(up):
             channels[net] = channels.get(net, 0) + (net in down) + (net in up)
     joined = [net for net in nets if channels.get(net, 0) > 1 or net in PORTS]
-    column = {net: index * COLUMN_PITCH for index, net in enumerate(joined)}
     deepest = max([len(ring.kinds) for ring in rings] + [0])
-    x0 = len(joined) * COLUMN_PITCH + RING_SPACE + deepest * (RING_WIDTH + RING_SPACE) + 1.0
-    tracks, pins, spans, y = [], [], {}, 0.0
+    tracks, pins, spans, placed, y, plates = [], [], {}, [], 0.0, 0.0
 
     def channel(names, y):
         placed = {}
@@ -440,6 +456,7 @@ def build(rows, rings):
             y += width + TRACK_SPACE
         return placed, y - TRACK_SPACE
 
+    # rows and channels from the bottom up, pieces placed from x = 0
     for row in rows:
         for ring in rings:
             if ring.first == row.name:
@@ -449,32 +466,25 @@ def build(rows, rings):
                     y += RING_WIDTH
                 y += RING_SPACE
 
-        # pieces, taps at both ends
         pieces = list(row.pieces)
         active = max(piece.active for piece in pieces)
         if row.taps:
             pieces = [Tap(row.body, row.well, active)] + pieces + [Tap(row.body, row.well, active)]
-        places, x = [], x0
+        places, x = [], 0.0
         for piece in pieces:
             places.append(x)
             x += piece.width + PIECE_GAP
-        right = x - PIECE_GAP
-        spans[row.name] = right
 
-        # down channel, row, up channel
         below, y = channel([net for piece in pieces for net in piece.nets['down']] + row.extra, y)
         base = y + ROW_CLEAR
-        for piece, x in zip(pieces, places):
-            pins += piece.draw(x, base)
-        if any(isinstance(piece, Mos) for piece in pieces):
-            box('ThickGateOx', x0 - 0.7, base - 0.7, right + 0.7, base + active + 0.7)
-        if row.well:
-            box('NWell', x0 - 0.7, base - 0.7, right + 0.7, base + active + 0.7)
+        mims = [piece.reach for piece in pieces if isinstance(piece, Mim)]
+        if mims:
+            if base < plates + 1.0:
+                raise RuntimeError(f'MIM plates of row {row.name} overlap those below')
+            plates = base + max(mims)
         tall = max(piece.height for piece in pieces)
         above, y = channel([net for piece in pieces for net in piece.nets['up']], base + tall + ROW_CLEAR)
-        for pin in pins:
-            if not hasattr(pin, 'track'):
-                pin.track = (below if pin.side == 'down' else above)[pin.net]
+        placed.append((row, pieces, places, x - PIECE_GAP, base, active, below, above))
 
         for ring in rings:
             if ring.last == row.name:
@@ -484,6 +494,36 @@ def build(rows, rings):
                     y += RING_WIDTH + RING_SPACE
                 y -= RING_SPACE
         y += CHANNEL_GAP
+
+    # columns shared by nets apart in height
+    reaches, slots, column = {}, [], {}
+    for net, track, _ in tracks:
+        low, high = reaches.get(net, (track, track))
+        reaches[net] = (min(low, track), max(high, track))
+    for net in joined:
+        low, high = reaches[net]
+        for index, slot in enumerate(slots):
+            if all(high + COLUMN_CLEAR < start or low - COLUMN_CLEAR > end for start, end in slot):
+                break
+        else:
+            index = len(slots)
+            slots.append([])
+        slots[index].append((low, high))
+        column[net] = index * COLUMN_PITCH
+    x0 = len(slots) * COLUMN_PITCH + RING_SPACE + deepest * (RING_WIDTH + RING_SPACE) + 1.0
+
+    # pieces, taps at both ends
+    for row, pieces, places, width, base, active, below, above in placed:
+        right = x0 + width
+        spans[row.name] = right
+        for piece, x in zip(pieces, places):
+            for pin in piece.draw(x0 + x, base):
+                pin.track = (below if pin.side == 'down' else above)[pin.net]
+                pins.append(pin)
+        if any(isinstance(piece, Mos) for piece in pieces):
+            box('ThickGateOx', x0 - 0.7, base - 0.7, right + 0.7, base + active + 0.7)
+        if row.well:
+            box('NWell', x0 - 0.7, base - 0.7, right + 0.7, base + active + 0.7)
 
     # stubs from pins to tracks
     reach = {}
@@ -652,15 +692,25 @@ def compensation():
 #
 # The legs of the four threshold resistors are spread over one row, each
 # resistor's centred on the row's middle, because the ratio of xrth2 to xrth1
-# (and of xrtl2 to xrtl1) sets the bound and rhigh has a large tempco. Each comparator pair (xmnh1/xmnh2, xmpl1/xmpl2) and each mirror pair
-# (xmph1/xmph2, xmnl1/xmnl2) is common-centroid (A BB A between dummies),
-# since their offset moves the bound. A one-finger device of such a pair is
-# drawn as two fingers of half its width, which LVS merges back.
+# (and of xrtl2 to xrtl1) sets the bound and rhigh has a large tempco. Legs
+# of up to 35 um cut them 8, 8, 3 and 3 ways, within 6% of one length, and
+# keep the row inside the compensation's width. Each comparator pair
+# (xmnh1/xmnh2, xmpl1/xmpl2) and each mirror pair (xmph1/xmph2, xmnl1/xmnl2)
+# is common-centroid (A BB A between dummies), since their offset moves the
+# bound. A one-finger device of such a pair is drawn as two fingers of half
+# its width, which LVS merges back.
+#
+# The integrator MIMs keep only their leads in a row of their own and stand
+# over the rows that follow, xczh over the thresholds and xczl over the
+# pairs. Their Metal5 plates are on AVDD and AVSS, so they shield those rows
+# from hz and lz on TopMetal1.
 
-THRESHOLDS = ['xrth1', 'xrth2', 'xrtl2', 'xrtl1']
-PAIRS      = [('xmnh1', 'xmnh2'), ('xmnl1', 'xmnl2'), ('xmph1', 'xmph2'), ('xmpl1', 'xmpl2')]
-BOUND      = ['xmnht', 'xrht', 'xmpi', 'xrpi', 'xrzh', 'xczh',
-              'xmplt', 'xmni', 'xrni', 'xrzl', 'xczl'] + THRESHOLDS + [name for pair in PAIRS for name in pair]
+THRESHOLD_LEG = 35.0
+THRESHOLDS    = ['xrth1', 'xrth2', 'xrtl2', 'xrtl1']
+CAPS          = ['xczh', 'xczl']
+PAIRS         = [('xmnh1', 'xmnh2'), ('xmnl1', 'xmnl2'), ('xmph1', 'xmph2'), ('xmpl1', 'xmpl2')]
+BOUND         = ['xmnht', 'xrht', 'xmpi', 'xrpi', 'xrzh',
+                 'xmplt', 'xmni', 'xrni', 'xrzl'] + CAPS + THRESHOLDS + [name for pair in PAIRS for name in pair]
 
 
 def centroid_pair(a, b):
@@ -672,10 +722,12 @@ def centroid_pair(a, b):
 
 
 def bound():
-    rows = []
+    rows, middle = [], None
     thresholds = present(*THRESHOLDS)
     if thresholds:
-        rows.append(Row('bound_thresholds', [Interleaved(thresholds)]))
+        legs = Interleaved(thresholds, THRESHOLD_LEG)
+        rows.append(Row('bound_thresholds', [legs]))
+        middle = Tap('AVSS', False, 0.0).width + PIECE_GAP + legs.width / 2
 
     # matched pairs by kind and body, a lone partner goes to by_body
     groups = {}
@@ -685,6 +737,14 @@ def bound():
             groups.setdefault((device.model, device.nets[3]), []).append(centroid_pair(*pair))
     for (model, body), pieces in sorted(groups.items()):
         rows.append(Row(f'bound_pairs_{body}', pieces, body, well=model == 'sg13_hv_pmos'))
+
+    # xczh over the thresholds, centred so that the legs at both ends are
+    # covered alike, and xczl over the pairs
+    capacitors = [[Mim(DEVICES[name], over=True)] for name in present(*CAPS)]
+    if capacitors and middle and middle - capacitors[0][0].width / 2 > PIECE_GAP:
+        capacitors[0].insert(0, Gap(middle - capacitors[0][0].width / 2 - PIECE_GAP))
+    capacitors = [Row(f'bound_cap_{pieces[-1].name}', pieces, None) for pieces in capacitors]
+    rows = capacitors[:1] + rows[:1] + capacitors[1:] + rows[1:]
 
     return rows + by_body('bound', [name for name in present(*BOUND) if name not in PLACED]), []
 
