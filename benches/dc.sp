@@ -14,15 +14,13 @@ rload  ld ret 1k
 
 .option method=gear reltol=1e-4
 .control
-save i(vlo) i(vdd)
+save i(vlo) i(vdd) v(vref) v(xdut.xhold.port)
 set dc_before = "$curplot"
 tran 20n 60u 0 50n
 strcmp dc_new "$curplot" "$dc_before"
 
-* settled output and idle current
-meas tran ioutavg avg i(vlo) from=40u to=60u
+* idle current
 meas tran iddavg avg i(vdd) from=40u to=60u
-let iout_ua = abs(ioutavg)*1e6
 let idle_ua = -iddavg*1e6
 
 * largest IOUT during power-up
@@ -33,7 +31,7 @@ meas tran glitch_a max iout_abs from=0 to=30u
 let glitch_ua = glitch_a*1e6
 
 * A transient that stops short leaves the averages on a cut window, so the
-* figures are printed only once the run is known to have reached 60 us.
+* figures are printed only once each run is known to have reached its end.
 let dc_ok = 0
 if $dc_new ne 0
   let dc_end = time[length(time) - 1]
@@ -41,12 +39,44 @@ if $dc_new ne 0
     let dc_ok = 1
   end
 end
+set dc_flag = "$&dc_ok"
+set idle_text = "$&idle_ua"
+set glitch_text = "$&glitch_ua"
 
-if dc_ok = 1
-  echo "dc: signed output current $&ioutavg A"
-  echo "iout_ua = $&iout_ua"
-  echo "idle_ua = $&idle_ua"
-  echo "glitch_ua = $&glitch_ua"
+* settled output current, second run from power-up
+* The hold settles in about L/(R + 1 kOhm), so at 40 to 60 us the first run
+* still reads its start. Its timer holds the fast mode (L about 15 H, 70 us)
+* for about 3 ms and then fades it out with the hold settled, so the current
+* is averaged from 5 to 6 ms.
+set settle_before = "$curplot"
+tran 1u 6m 0 20u
+strcmp settle_new "$curplot" "$settle_before"
+meas tran ioutavg avg i(vlo) from=5m to=6m
+let iout_ua = abs(ioutavg)*1e6
+
+* the hold's own offset, port against VREF, which drives its offset term
+let hold_offset = v(xdut.xhold.port) - v(vref)
+meas tran hold_vos avg hold_offset from=5m to=6m
+let hold_vos_mv = hold_vos*1e3
+let settle_ok = 0
+if $settle_new ne 0
+  let settle_end = time[length(time) - 1]
+  if settle_end > 5.99m
+    let settle_ok = 1
+  end
+end
+
+if $dc_flag = 1
+  if settle_ok = 1
+    echo "dc: signed output current $&ioutavg A"
+    echo "iout_ua = $&iout_ua"
+    echo "idle_ua = $idle_text"
+    echo "glitch_ua = $glitch_text"
+    echo "hold_vos_mv = $&hold_vos_mv"
+  else
+    echo "ERROR dc: the settling run failed or stopped short of 6 ms"
+    quit 1
+  end
 else
   echo "ERROR dc: the transient failed or stopped short of 60 us"
   quit 1

@@ -6,7 +6,7 @@
 xbias   AVDD AVSS IBIAS VBP VCP VCN VBN                        excite_bias
 xcore   AVDD AVSS VIN SENSE X IOUT VREF VBP VCP VCN VBN         excite_core
 xladder AVDD AVSS X VREF SENSE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0   excite_ladder
-xrhold  IOUT  VREF AVSS rhigh w=1u l=203u                      ; 300k, holds IOUT in compliance when the electrodes block DC
+xhold   AVDD AVSS IOUT VREF VBP VCN                             excite_hold
 xcw1    SENSE AVSS cparasitic c=30f                             ; SENSE line, ladder to OTA
 xcw2    IOUT  AVSS cparasitic c=50f                             ; IOUT to the pad
 .ends cirque_excite

@@ -1,0 +1,57 @@
+hold_open: IOUT open with the hold, VIN at VREF, then a sine burst
+* ----------------------------------------------------------------------------
+* hold_open.sp   Stability of the hold with IOUT open
+* ----------------------------------------------------------------------------
+.include circuit/cirque_excite.sp
+.include benches/harness.sp
+xdut   avdd 0 vin vref ibias trim4 trim3 trim2 trim1 trim0 iout cirque_excite
+.param code=16 ramp0=1 tramp=10u ttrim=10n ton=0.5m
+
+* ten cycles of 100 kHz, then VIN back at VREF
+* The second sine starts ten whole periods later in opposite phase, so the
+* two cancel from then on.
+vsig   vin_s  vin_b dc {vdd/2}
+vburst vin_b  vin_c sin(0 0.2 100k {ton})
+vstop  vin_c  0     sin(0 -0.2 100k {ton+100u})
+rsig   vin_s  vin 1k
+
+.option method=gear reltol=1e-4
+.control
+save v(iout) v(vref)
+set open_before = "$curplot"
+* At a 2 us maximum step the run stopped (timestep too small) as the burst
+* drove the open IOUT into the rail, so the step is held to 0.5 us.
+tran 10n 3m 0 0.5u
+strcmp open_new "$curplot" "$open_before"
+
+* VIN at VREF before the burst, and the late window after it
+let vdev = v(iout) - v(vref)
+meas tran early_max max vdev from=0.2m to=0.5m
+meas tran early_min min vdev from=0.2m to=0.5m
+meas tran burst_max max vdev from=0.5m to=0.6m
+meas tran late_max max vdev from=2m to=3m
+meas tran late_min min vdev from=2m to=3m
+meas tran late_end find vdev at=2.99m
+
+let open_ok = 0
+if $open_new ne 0
+  let open_end = time[length(time) - 1]
+  if open_end > 2.99m
+    let open_ok = 1
+  end
+end
+
+if open_ok = 1
+  let open_early_pp_mv = (early_max - early_min)*1e3
+  let open_late_pp_mv = (late_max - late_min)*1e3
+  let open_offset_v = late_end
+  echo "open_burst_v = $&burst_max"
+  echo "open_early_pp_mv = $&open_early_pp_mv"
+  echo "open_late_pp_mv = $&open_late_pp_mv"
+  echo "open_offset_v = $&open_offset_v"
+else
+  echo "ERROR hold_open: the transient failed or stopped short of 3 ms"
+  quit 1
+end
+.endc
+.end

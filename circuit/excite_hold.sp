@@ -1,0 +1,76 @@
+* ----------------------------------------------------------------------------
+* excite_hold.sp   DC hold of IOUT, resistor and gyrator inductor
+* ----------------------------------------------------------------------------
+*
+* The hold is a resistor from OUT to port in series with a gyrator inductor
+* from port to REF. Gm1 integrates port against REF onto C at vc, and Gm2
+* draws Gm2 (vc - REF) from port, so L = C/(Gm1 Gm2). The integrator has no
+* loss, so at DC port sits at REF less Gm1's offset, Gm1 works near zero input
+* and the loop takes out Gm2's offset. The DC hold is then the resistor alone.
+* C returns to REF, so vc starts at REF when the supply comes up and the hold
+* starts at its zero-current level without a preset switch.
+
+.subckt excite_hold AVDD AVSS OUT REF VBP VCN
+
+* ----------------------------------------------------------------------------
+* Series resistor
+* ----------------------------------------------------------------------------
+
+xrser   OUT  port AVDD rhigh w=0.5u l=71u                      ; 220 kOhm, damps the electrodes and sets the DC hold
+
+* ----------------------------------------------------------------------------
+* Slow tail, about 1.6 nA
+* ----------------------------------------------------------------------------
+
+* One long device, not a series stack: a stack of ten left nodes with
+* nanoampere conductance that stopped the operating point.
+xmpt1   tail1 VBP  AVDD AVDD sg13_hv_pmos w=1u l=600u         ; 1/3000 of a unit source at the same V_SG
+
+* ----------------------------------------------------------------------------
+* Fast mode and power-up timer
+* ----------------------------------------------------------------------------
+
+* The timer node starts at AVSS and is charged by 1.6 nA. While it is low the
+* fast source adds about 30 times the slow tail, and as it rises past
+* AVDD - 1 V the gate device fades that current out over about a millisecond,
+* so L moves from its fast to its slow value with no edge and vc is never
+* touched. Switched versions (an inverter or a Schmitt trigger steering the
+* current) stopped the transient at the switch-over (timestep too small).
+xmptm   timer VBP  AVDD AVDD sg13_hv_pmos w=1u l=600u         ; 1.6 nA into 2 pF
+xctm    timer AVSS cap_cmim w=37u l=37u                        ; 2.05 pF, starts discharged at supply-up
+xmpf1   fast1 VBP  AVDD AVDD sg13_hv_pmos w=1u l=20u          ; about 30 times xmpt1, so L falls thirtyfold
+xmpfg   tail1 timer fast1 fast1 sg13_hv_pmos w=1u l=2u        ; own n-well, cuts off as timer nears AVDD
+
+* ----------------------------------------------------------------------------
+* Gm1 into vc
+* ----------------------------------------------------------------------------
+
+xmp1a   mir  port tail1 tail1 sg13_hv_pmos w=4u l=4u          ; 16 um2, 1.6 mV sigma for the pair, small gate on port
+xmp1b   vc   REF  tail1 tail1 sg13_hv_pmos w=4u l=4u          ; matched to xmp1a
+xmnmd   mir  mir  AVSS AVSS sg13_hv_nmos w=4u l=8u            ; 32 um2, 1.8 mV sigma for the pair
+xmnmo   vc   mir  AVSS AVSS sg13_hv_nmos w=4u l=8u            ; matched to xmnmd
+
+* integrator
+* The mirror pole lags Gm1 and gave the inductor a negative series resistance
+* from about 5 to 30 kHz, so a zero resistor is placed in series with C.
+xcint   vc   cz   cap_cmim w=140u l=140u                       ; 30 pF, sets L with Gm1 and Gm2
+xrz     cz   REF  AVDD rppd w=1u l=200u                        ; 52 kOhm, zero below the mirror pole
+
+* ----------------------------------------------------------------------------
+* Gm2, correction current at port
+* ----------------------------------------------------------------------------
+
+* Split tails with the degeneration between the sources drop no DC voltage,
+* and each side can carry at most both tails, so the correction stays within
+* twice 0.9 uA either way.
+xmpt3a  src3a VBP  AVDD AVDD sg13_hv_pmos w=10u l=10u         ; a tenth of a unit source
+xmpt3b  src3b VBP  AVDD AVDD sg13_hv_pmos w=10u l=10u         ; matched to xmpt3a
+xrdeg   src3a src3b AVDD rppd w=0.5u l=700u                    ; 360 kOhm, Gm2 about 3.4 uS
+xmp3a   dr3a REF  src3a src3a sg13_hv_pmos w=8u l=4u          ; wide, so that 2/gm stays small against the degeneration
+xmp3b   port vc   src3b src3b sg13_hv_pmos w=8u l=4u          ; matched to xmp3a
+xmnc3a  dr3a VCN  ns3a AVSS sg13_hv_nmos w=2u l=1u            ; cascode, wide-swing diode taken at its drain
+xmn3a   ns3a dr3a AVSS AVSS sg13_hv_nmos w=2u l=16u           ; 32 um2, long for output resistance
+xmnc3b  port VCN  ns3b AVSS sg13_hv_nmos w=2u l=1u            ; cascode, matched to xmnc3a
+xmn3b   ns3b dr3a AVSS AVSS sg13_hv_nmos w=2u l=16u           ; matched to xmn3a
+
+.ends excite_hold
