@@ -46,8 +46,8 @@ set glitch_text = "$&glitch_ua"
 * settled output current, second run from power-up
 * The hold settles in about L/(R + 1 kOhm), so at 40 to 60 us the first run
 * still reads its start. Its timer holds the fast mode (L about 15 H, 70 us)
-* for about 3 ms and then fades it out with the hold settled, so the current
-* is averaged from 5 to 6 ms.
+* for about 2 ms and has faded it out by 3 ms with the hold settled, so the
+* current is averaged from 5 to 6 ms.
 set settle_before = "$curplot"
 tran 1u 6m 0 20u
 strcmp settle_new "$curplot" "$settle_before"

@@ -19,9 +19,10 @@ rsig   vin_s  vin 1k
 .control
 save v(iout) v(vref)
 set open_before = "$curplot"
-* At a 2 us maximum step the run stopped (timestep too small) as the burst
-* drove the open IOUT into the rail, so the step is held to 0.5 us.
-tran 10n 3m 0 0.5u
+* At a 2 us maximum step, and at fast_hot at 0.5 us, the run stopped
+* (timestep too small) as the burst drove the open IOUT into the rail, so
+* the step is held to 0.2 us.
+tran 10n 2.5m 0 0.2u
 strcmp open_new "$curplot" "$open_before"
 
 * VIN at VREF before the burst, and the late window after it
@@ -29,14 +30,14 @@ let vdev = v(iout) - v(vref)
 meas tran early_max max vdev from=0.2m to=0.5m
 meas tran early_min min vdev from=0.2m to=0.5m
 meas tran burst_max max vdev from=0.5m to=0.6m
-meas tran late_max max vdev from=2m to=3m
-meas tran late_min min vdev from=2m to=3m
-meas tran late_end find vdev at=2.99m
+meas tran late_max max vdev from=1.5m to=2.5m
+meas tran late_min min vdev from=1.5m to=2.5m
+meas tran late_end find vdev at=2.49m
 
 let open_ok = 0
 if $open_new ne 0
   let open_end = time[length(time) - 1]
-  if open_end > 2.99m
+  if open_end > 2.49m
     let open_ok = 1
   end
 end
@@ -50,7 +51,7 @@ if open_ok = 1
   echo "open_late_pp_mv = $&open_late_pp_mv"
   echo "open_offset_v = $&open_offset_v"
 else
-  echo "ERROR hold_open: the transient failed or stopped short of 3 ms"
+  echo "ERROR hold_open: the transient failed or stopped short of 2.5 ms"
   quit 1
 end
 .endc

@@ -30,14 +30,16 @@ xmpt1   tail1 VBP  AVDD AVDD sg13_hv_pmos w=1u l=600u         ; 1/3000 of a unit
 * Fast mode and power-up timer
 * ----------------------------------------------------------------------------
 
-* The timer node starts at AVSS and is charged by 1.6 nA. While it is low the
+* The timer node starts at AVSS and is charged by 6.4 nA. While it is low the
 * fast source adds about 30 times the slow tail, and as it rises past
-* AVDD - 1 V the gate device fades that current out over about a millisecond,
-* so L moves from its fast to its slow value with no edge and vc is never
-* touched. Switched versions (an inverter or a Schmitt trigger steering the
-* current) stopped the transient at the switch-over (timestep too small).
-xmptm   timer VBP  AVDD AVDD sg13_hv_pmos w=1u l=600u         ; 1.6 nA into 2 pF
-xctm    timer AVSS cap_cmim w=37u l=37u                        ; 2.05 pF, starts discharged at supply-up
+* AVDD - 1 V, about 2 ms after supply-up, the gate device fades that current
+* out, so L moves from its fast to its slow value with no edge and vc is
+* never touched. Switched versions (an inverter or a Schmitt trigger steering
+* the current) stopped the transient at the switch-over (timestep too small).
+* At 1.6 nA the operating point failed at fast_hot and the AC benches ran
+* about a transient start with the hold still fast, hence 6.4 nA into 6 pF.
+xmptm   timer VBP  AVDD AVDD sg13_hv_pmos w=1u l=150u         ; 6.4 nA into 6 pF
+xctm    timer AVSS cap_cmim w=63u l=63u                        ; 6 pF, starts discharged at supply-up
 xmpf1   fast1 VBP  AVDD AVDD sg13_hv_pmos w=1u l=20u          ; about 30 times xmpt1, so L falls thirtyfold
 xmpfg   tail1 timer fast1 fast1 sg13_hv_pmos w=1u l=2u        ; own n-well, cuts off as timer nears AVDD
 
@@ -45,8 +47,11 @@ xmpfg   tail1 timer fast1 fast1 sg13_hv_pmos w=1u l=2u        ; own n-well, cuts
 * Gm1 into vc
 * ----------------------------------------------------------------------------
 
-xmp1a   mir  port tail1 tail1 sg13_hv_pmos w=4u l=4u          ; 16 um2, 1.6 mV sigma for the pair, small gate on port
-xmp1b   vc   REF  tail1 tail1 sg13_hv_pmos w=4u l=4u          ; matched to xmp1a
+* The pair's n-well is on AVDD. On the tail, its drain junction at vc was
+* forward-biased when OUT fell far below REF (IOUT open, VIN driven) and
+* discharged C by 130 mV, which took 2.5 ms to win back.
+xmp1a   mir  port tail1 AVDD sg13_hv_pmos w=3u l=4u           ; 12 um2, 1.8 mV sigma for the pair, small gate on port
+xmp1b   vc   REF  tail1 AVDD sg13_hv_pmos w=3u l=4u           ; matched to xmp1a
 xmnmd   mir  mir  AVSS AVSS sg13_hv_nmos w=4u l=8u            ; 32 um2, 1.8 mV sigma for the pair
 xmnmo   vc   mir  AVSS AVSS sg13_hv_nmos w=4u l=8u            ; matched to xmnmd
 
@@ -54,7 +59,7 @@ xmnmo   vc   mir  AVSS AVSS sg13_hv_nmos w=4u l=8u            ; matched to xmnmd
 * The mirror pole lags Gm1 and gave the inductor a negative series resistance
 * from about 5 to 30 kHz, so a zero resistor is placed in series with C.
 xcint   vc   cz   cap_cmim w=140u l=140u                       ; 30 pF, sets L with Gm1 and Gm2
-xrz     cz   REF  AVDD rppd w=1u l=200u                        ; 52 kOhm, zero below the mirror pole
+xrz     cz   REF  AVDD rppd w=1u l=320u                        ; 83 kOhm, zero below the mirror pole at fast_hot
 
 * ----------------------------------------------------------------------------
 * Gm2, correction current at port
