@@ -78,4 +78,14 @@ xmn3a   ns3a dr3a AVSS AVSS sg13_hv_nmos w=2u l=16u           ; 32 um2, long for
 xmnc3b  port VCN  ns3b AVSS sg13_hv_nmos w=2u l=1u            ; cascode, matched to xmnc3a
 xmn3b   ns3b dr3a AVSS AVSS sg13_hv_nmos w=2u l=16u           ; matched to xmn3a
 
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+xcw1    port  AVSS cparasitic c=2f                               ; rhigh end to Gm1 gate and Gm2 drain, about 25 um of Metal1
+xcw2    vc    AVSS cparasitic c=8f                               ; integrator node across the 140 um MIM
+xcw3    mir   AVSS cparasitic c=3f                               ; mirror gates beside the pair
+xcw4    tail1 AVSS cparasitic c=3f                               ; tail to pair and fast source
+xcw5    timer AVSS cparasitic c=5f                               ; timer MIM to the fade device
+
 .ends excite_hold
