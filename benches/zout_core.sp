@@ -3,10 +3,11 @@ zout_core: impedance at IOUT at 1 and 5 MHz, drawn core
 * zout_core.sp   Output impedance at IOUT, extracted core
 * ----------------------------------------------------------------------------
 *
-* The core's own configuration lists only excite_core, so the bias block and
-* the ladder come in here as schematics.
+* The core's own configuration lists only excite_core, so the bias block, the
+* ladder and the hold come in here as schematics.
 .include circuit/excite_bias.sp
 .include circuit/excite_ladder.sp
+.include circuit/excite_hold.sp
 .include circuit/cirque_excite.sp
 .include benches/harness.sp
 xdut   avdd 0 vin vref ibias trim4 trim3 trim2 trim1 trim0 iout cirque_excite

@@ -89,3 +89,27 @@ The noise bench chose its output node with `if $node eq iout`, which compares ve
 ## 22. Load bench's settling check tripped on its own step
 
 At a step of a twentieth of a period the load bench's amplitude moved 0.047% from one window to the next and tripped its own 0.05% settling check. At a fiftieth of a period the amplitude change is within 0.0001% of a run at a two-hundredth. A run shorter than two windows had also let `meas integ` take a negative start time and return a figure; the bench now refuses such a run.
+
+## 23. Hold attempt 1: a lossy gyrator with matched transconductors
+
+The hold was first a gyrator with Gm1 sensing IOUT against VREF into the integrating capacitor, a loss transconductor matched to Gm1 across it, and Gm2 drawing the correction from IOUT, so that R = (Gc / Gm1) / Gm2 would not follow Gm1's spread. Nanoampere pairs in weak inversion are linear to about 40 mV only, while R = 300 kOhm needs about 0.3 V at their inputs for 1 uA. Both pairs saturated, and IOUT stood 1.01 V above VREF after 100 ms into 1 nF electrodes at typical. The hold is now an rhigh resistor from IOUT to an inner node in series with a lossless gyrator inductor, so Gm1 works near zero input and the DC hold is the resistor's.
+
+## 24. Hold attempt 2: nanoampere tails as series stacks and an rppd resistor
+
+Tails of about 1.6 nA made of ten devices in series stopped the operating point, because the nodes between them had nanoampere conductance; one 1 um by 600 um device now serves. A 250 kOhm rppd series resistor added 67 fF at IOUT, against the 30 fF line; rhigh of 220 kOhm adds about 25 fF, at the cost of rhigh's spread (151 to 318 kOhm over the corners).
+
+## 25. Hold attempt 3: negative series resistance from Gm1's mirror pole
+
+The pole of Gm1's current mirror gave the inductor a negative series resistance, -13 MOhm at 100 kHz in the first cut and -236 kOhm at 11 kHz at fast_hot later. A resistor in series with the integrating capacitor puts a zero below the mirror pole (83 kOhm of rppd with 30 pF), and the hold's least real part is now positive at every corner (hold_z bench).
+
+## 26. Hold attempt 4: the fast mode
+
+Raising Gm1 tenfold for the power-up fast mode peaked at 0.63 V into 1 nF, because the integrator slewed too slowly; thirtyfold from a 29 um by 600 um source put 17,400 um2 of gate on VBP and stopped the transient. Dumping the fast current to AVSS once the timer had run drained the tail during the overlap, vc fell 0.6 V and IOUT ran to 2.85 V. Switching the fast current with an inverter or a Schmitt trigger stopped the transient with "timestep too small" at the switch-over, and ran at 95 to 110 s a run with a 5 us step. The fast current (about 50 nA from a 1 um by 20 um source) is now faded out continuously by a PMOS gated by the timer node, so vc is never disturbed. A timer of 1.6 nA into 2 pF left the operating point failing at fast_hot, so the AC benches ran from a transient start with the hold still fast (1.06 MOhm at 10 kHz); it is now 6.4 nA into 6 pF.
+
+## 27. Hold attempt 5: Gm1's well on its tail, and larger input devices
+
+With Gm1's n-well on its tail, the drain junction at vc was forward-biased when IOUT fell far below VREF (IOUT open, VIN driven), discharged the capacitor by 130 mV and held IOUT high for 2.5 ms. The well is now on AVDD. Larger Gm1 devices, tried to cut the hold's offset, took the capacitance at IOUT to 64 fF and the series resistance to -1 MOhm, and were reverted, so the hold's offset term stays above its budget line at fast_hot (signoff/pending).
+
+## 28. Operating point lost with the hold in place
+
+With the hold and its estimated wire loads, the operating point of the zout bench failed gmin and source stepping at typical. ngspice fell back to a transient operating point, which starts the hold's timer discharged, and the AC analysis then measured the hold in its fast mode: 1.06 MOhm at 10 kHz in place of 28 MOhm. gmin is now 1e-11 S in the configuration's simulator options, one decade above ngspice's default, and the operating point converges by dynamic gmin stepping at all three corners; on the hold before its wire loads, whose operating point converged at the default gmin, a gmin of 1e-11 S leaves the 10 kHz figure unchanged at 28.18 MOhm (single runs of the zout deck at typical). The open-load bench also stopped with "timestep too small" at the start of its burst at a 2 us step (0.5 us at fast_hot) and now runs at 0.2 us.
