@@ -893,3 +893,164 @@ the outputs of the CI run of commit bdf72cf. The findings are listed below.
      - minor
      - Banners added, usage removed.
      - None needed.
+
+7. Review of the drawn driver and of the plan beyond the specification
+=======================================================================
+
+The findings below are those of "cirque-excite design review of the plan",
+sections "Review of the drawn driver" (C1 to C5) and "Review of the plan
+beyond the specification" (D1 to D8). The current bound and the hold circuit
+were built against them. The enable and the drawing of the whole macro are
+not built yet, and the rows that belong to them say so with their plan.
+Figures are from the CI run of 2026-12-23 at commit 35da040 (README, section
+7), on the extracted core with excite_bias, excite_ladder and excite_hold as
+schematics, unless another run is named.
+
+7.1 Current bound
+-----------------
+
+The compensation copy is a replica of the class-AB stage at I_Q, twice its
+size, driving 5.94 kOhm of rppd (half the ladder) to VREF, so comp - VREF is
+the stage's net drive (push less pull) times the ladder's resistance at every
+code. Two window comparators watch comp against VREF +- 0.262 of the half
+supply, taken from interleaved rhigh dividers. Inside the window each
+injector's gate sits at its rail, so nothing reaches the output gates in
+normal operation (at most 15 pA at fast_hot). Outside it, a
+proportional-plus-integral stage (125 kOhm and 3 pF) drives an injector into
+the gate of the device that conducts in that fault, and beats the OTA's full
+output current. The bound is V_th / (2 R_d). It follows rppd as R_SEL does
+and hardly moves with IBIAS (43.72 to 43.86 uA at fast_hot for IBIAS 8 to 12
+uA, schematic), but it follows the supply, which leaves small margins to the
+45 uA target and to the 250 mV peak at 3.0 V. At the start of a fault the
+current overshoots for about 0.3 us while the integrator slews (up to 97 uA in design runs on the schematic uA at
+fast_hot, overrange bench, figure peak_fault_ua); the row is a DC limit.
+
+7.2 Hold circuit
+----------------
+
+excite_hold replaces the 300 kOhm rhigh. It is a 220 kOhm rhigh from IOUT to
+an inner node in series with a lossless gyrator inductor to VREF: Gm1, a
+nanoampere PMOS pair, integrates the inner node against VREF onto 30 pF, and
+Gm2, a degenerated pair with split tails of 0.9 uA, draws the correction
+(at most about 1.8 uA either way) from the inner node. L is about 450 H at
+typical. For about 2 ms after supply-up a timer (6.4 nA into 6 pF) adds about
+thirty times the slow tail to Gm1 and fades it out without a switch, so the
+capacitor is never disturbed. The capacitor returns to VREF, so the hold
+starts at its zero-current level without a preset switch. The plan's lossy
+gyrator with matched transconductors could not hold 0.3 V at its nanoampere
+pairs' inputs (doc/failures.md, failure 23).
+
+7.3 DC output current with the hold
+-----------------------------------
+
+The budget of the plan, section 5.3, gains the hold's line. The hold's offset
+(figure hold_vos_mv of the dc bench, ten samples a corner) drives V_os / (R_ser
++ R_L) into the 1 kOhm load. The hold helper runs gave an offset sigma of 2.5 to 2.6 mV at every corner, which is 45 nA at 4 sigma at typical, 33 nA at slow_cold and 67 nA at fast_hot, where the rhigh series resistor is at its low corner (151 kOhm); the fast_hot line misses its 50 nA and stands in signoff/pending. The dc bench reads the settled current
+from 5 to 6 ms after supply-up, and keeps its 60 us supply-ramp run for the
+glitch alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - C1
+     - VIN past its range drove IOUT to -340 uA and +164 uA at typical.
+     - serious
+     - Current bound on the net drive (section 7.1).
+     - Project row overrange_current (DC sweep of VIN from AVSS to AVDD,
+       codes 0 and 31, 100 Ohm and 1 kOhm): worst 43.26 uA at fast_hot, 30.3 uA at best. Recovery after a rail
+       is printed by the same bench (0.12 to 0.17 us at fast_hot).
+   * - C2
+     - The 300 kOhm hold resistor set the output impedance from DC to 2 MHz
+       and the amplitude's load dependence.
+     - serious
+     - Hold circuit (section 7.2).
+     - Project rows zout_10k, zout_100k, zout_1meg_hold, load_10k,
+       load_100k, hold_step_excursion, hold_step_ringing: zout at least 26.5 MOhm at 10 kHz, 14.7 MOhm at 100 kHz and 1414 kOhm at 1 MHz; the amplitude into 20 kOhm within 0.028% of that into 1 kOhm; the hold step at most 0.339 V with a ringing figure of at most 0.035.
+   * - C3
+     - VREF carries three times the signal current; its return rule is not
+       stated.
+     - minor
+     - Not built yet. The plan states the rule with a bench of the amplitude
+       with VREF through 100 Ohm, both ways, with the drawing of the whole
+       macro.
+     - None yet.
+   * - C4
+     - Saturation margins of 3 to 13 mV at fast_hot, code 0.
+     - minor
+     - Not built yet. A record of every signal-path device's margin at both
+       peaks, codes 0 and 31, every corner, made on the schematic, is planned
+       with the drawing of the whole macro. The bound's injectors are off in
+       normal operation and do not load those devices.
+     - None yet.
+   * - C5
+     - The model's loop response was the same at every code, and it had no
+       compliance or current limit.
+     - minor
+     - The model clips at the bound (I_BOUND_SOURCE_A, I_BOUND_SINK_A, taken
+       per corner from transistor runs with VIN at each rail) and its
+       current falls to zero outside VREF +- 0.5 V, fitted to the
+       transistors' open-load voltage. Loop terms per code are not built yet
+       and come with the drawing of the whole macro.
+     - model bench (model_clip_*, model_open_* against the transistors'
+       figures); tests/test_model.py (bound case).
+   * - D1
+     - A per-device bound clips the normal sine; a bound set by IBIAS has no
+       window.
+     - serious
+     - The bound acts on the net drive and is set in rppd (section 7.1).
+     - Project row linearity_250mv (code 0, 250 mV peak): at most 0.0064%.
+       overrange_current as in C1.
+   * - D2
+     - The dc bench would read the hold's start state, and the DC budget had
+       no line for the hold.
+     - serious
+     - The hold starts at its zero-current level, the dc bench reads the
+       settled current, and the budget has the hold's line (section 7.3).
+     - Locked row dc_output_current: at most 0.54 uA over ten samples at each corner. The hold's line misses its 50 nA
+       at fast_hot and stands in signoff/pending (hold_offset_term).
+   * - D3
+     - One L cannot serve both the 1 nF step and the 10 kHz impedance.
+     - serious
+     - Power-up fast mode (section 7.2). The plan's second trigger, on
+       |IOUT - VREF| above about 0.35 V, is not built, because into 20 kOhm
+       the normal sine peaks at 0.4 V; it stands in signoff/pending
+       (hold_level_trigger).
+     - Project rows hold_step_excursion and hold_step_ringing at 1 nF,
+       10 nF, 100 nF and 1 uF from power-up. Re-enable belongs to the
+       enable, not built yet.
+   * - D4
+     - EN cycling walks an electrode away; power-down leakage moves it.
+     - serious
+     - Not built yet: belongs to the enable (isolated capacitor, 1 nA of
+       IOUT leakage, re-enable rows into 10 nF).
+     - None yet; startup_hold stands in signoff/pending.
+   * - D5
+     - EN edges at a peak of the sine step the loop and glitch IOUT.
+     - serious
+     - Not built yet: belongs to the enable (soft start and stop through the
+       bound of section 7.1).
+     - None yet.
+   * - D6
+     - 20 MOhm from 10 kHz up conflicts with 30 fF.
+     - minor
+     - The hold's own impedance is held from 10 kHz to 200 kHz.
+     - Project rows hold_impedance and hold_capacitance: at least 24.6 MOhm and at most 28.98 fF.
+   * - D7
+     - Power-down says nothing of IBIAS.
+     - minor
+     - Not built yet: belongs to the enable.
+     - None yet.
+   * - D8
+     - A pole in Gm1 can make the series resistance negative; IOUT open forms
+       a tank.
+     - minor
+     - Zero resistor in series with the integrating capacitor (doc/failures.md,
+       failure 25); open-load run with the hold.
+     - Project row hold_open_settled: at most 5.9e-6 mV. The hold_z bench prints the
+       hold's least real part.

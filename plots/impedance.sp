@@ -13,6 +13,11 @@ vprobe iout ret dc 0 ac 1
 
 .control
 save i(vprobe)
+
+* An operating point first, as in the zout bench: where the AC analysis's own
+* one fails at fast_hot, ngspice's transient fallback leaves the hold in its
+* power-up fast mode, and the curve then reads 1.06 MOhm at 10 kHz.
+op
 ac dec 50 1k 10meg
 
 * i(vprobe) flows out of IOUT, so the 1 V probe sees -1/i

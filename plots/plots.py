@@ -44,7 +44,7 @@ STEPS_PER_UNIT  = 80
 
 COLOURS     = {"typical": "black", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
 MARKERS     = ("o", "s", "^", "v", "D", "x")
-FOOTNOTE    = "From make plots. Netlist: excite_core extracted (C only), excite_bias, excite_ladder and top level as schematics."
+FOOTNOTE    = "From make plots. Netlist: excite_core extracted (C only), excite_bias, excite_ladder, excite_hold and top level as schematics."
 LADDER_NOTE = "From make plots. Netlist: excite_ladder schematic."
 EXTRACTED   = "excite_core, extracted by Magic"
 FIGURE      = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -566,7 +566,7 @@ def header_lines(corners: dict) -> list[str]:
         f"Date:    {datetime.date.today().isoformat()}",
         f"Config:  {CONFIG}, runs under build/plots",
         "Netlist: excite_core extracted from build/layout/excite_core.gds (capacitance only),",
-        "         excite_bias, excite_ladder and the top level cirque_excite as schematics",
+        "         excite_bias, excite_ladder, excite_hold and the top level cirque_excite as schematics",
         "Corners:",
     ]
     named = list(CORNERS) + [LOOP_CORNER]

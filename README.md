@@ -109,3 +109,24 @@ The sources are arranged as follows.
 ## 7. CI
 
 .ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, installs Debian's Icarus Verilog if the machine has none, checks that ngspice, KLayout, signoff, iverilog and vvp are on the machine, then calls `make test`. The final CI run of 2026-12-23, at commit 00264af, was made by .ci/run in a fresh clone under /tmp with an empty HOME on the 8-core machine. It took 501 s in all, of which `make test` took 497 s and the spec check of the models configuration 427 s. That clone had no shared/ beside it, so signoff's lock check read N/A there. The lock was compared (PASS) by the CI run at commit 33c6ec9, made beside shared/ with the same figures, and by `signoff lock` at 00264af. pytest gave 152 passed. `signoff run signoff/cirque_excite.toml` ended `SIGNOFF PASS` and caught both of its planted faults, trim_bit_order (by function_typical) and ladder_unit_length (by model_amplitude, 18.02 µA). `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS`, with DRC, LVS, extraction and zout_1meg_core met and its layout fault (mim_plates) caught by LVS.
+
+## 8. Current bound and hold circuit
+
+The driver now bounds its output current when VIN sits past its range, and a hold circuit, excite_hold, takes the place of the 300 kOhm resistor from IOUT to VREF (design review record, section 7). The figures below come from the CI run at commit 35da040, made by .ci/run in a fresh clone with an empty HOME on the 8-core machine, which ended `SIGNOFF PASS` on both configurations. They take the place of the older figures of sections 3, 4 and 7 wherever the two differ; those sections still describe the run at 00264af.
+
+| Row (project) | Limit | Best | Worst |
+|---|---|---|---|
+| overrange_current | at most 50 µA (target 45 µA) | 30.3 µA | 43.26 µA (fast_hot) |
+| linearity_250mv | at most 0.5 % | 0.0042 % | 0.0064 % |
+| zout_10k | at least 5000 kOhm | 30,771 kOhm | 26,504 kOhm (slow_cold) |
+| zout_100k | at least 10000 kOhm | 16,196 kOhm | 14,719 kOhm (slow_cold) |
+| zout_1meg_hold | at least 1000 kOhm | 1576 kOhm | 1414 kOhm (slow_cold) |
+| load_100k, load_10k | within 0.3 % and 0.5 % | | -0.028 % and -0.017 % |
+| hold_step_excursion | at most 0.45 V | 0.115 V | 0.339 V |
+| hold_step_ringing | at most 0.5 | 0 | 0.035 |
+| hold_impedance | at least 20 MOhm | 27.9 MOhm | 24.6 MOhm |
+| hold_capacitance | at most 30 fF | 28.64 fF | 28.98 fF |
+| hold_open_settled | at most 10 mV | | 5.9e-6 mV |
+| noise_10k (.noise, with the load's own noise) | at most 10 pA/rtHz | 8.18 | 9.46 (fast_hot) |
+
+In the same run dc_output_current is at most 0.54 µA, phase_margin at least 72.7 deg, thd_1meg at most -53.71 dBc and supply_current 242.9 µA. The drawn core with the bound measures 78.76 µm by 565.11 µm (44,508 µm²) and matches its schematic with 60 devices. At the fastest crossing the loop keeps 65.7 deg and 14.0 dB (`signoff sim crossing/crossing.toml loop --corner fastest_loop`, after the bound was drawn). The CI run took 1583 s, of which `make test` took 1579 s, above the 15 minutes aimed at; the hold's 60 ms and 100 ms transients are the longest runs. The hold's offset term at fast_hot and its level trigger stand in signoff/pending. Several runs reach their operating point only through ngspice's transient fallback, which signoff notes; the AC figures of those runs agree with converged runs of the same decks.
