@@ -8,7 +8,7 @@ The driver is a second-generation current conveyor (CCII) whose conveyed Z outpu
 
     I(IOUT) = (V(VIN) - V(VREF)) / R_SEL,    R_SEL = 10 kOhm x (1 + (TRIM - 16) / 80)
 
-The OTA's output branch drives both gates of the class-AB output stage, with a floating class-AB pair between them that stays in strong inversion over the whole swing. The output devices supply the ladder current at X, and cascoded replicas on the same gates copy it to Z. The loop is compensated by Miller capacitors on a copy of the output stage, twice its size, that drives its own rppd load to VREF, so no compensation current flows into X or is copied to IOUT. The tap is sensed through a transmission-gate tree that carries no current, so the switches' resistance does not enter the amplitude. A 300 kOhm rhigh resistor from IOUT to VREF holds IOUT inside its compliance when the electrodes block DC.
+The OTA's output branch drives both gates of the class-AB output stage, with a floating class-AB pair between them that stays in strong inversion over the whole swing. The output devices supply the ladder current at X, and cascoded replicas on the same gates copy it to Z. The loop is compensated by Miller capacitors on a copy of the output stage, twice its size, that drives its own rppd load to VREF, so no compensation current flows into X or is copied to IOUT. The tap is sensed through a transmission-gate tree that carries no current, so the switches' resistance does not enter the amplitude. A hold circuit, excite_hold (a 220 kOhm rhigh in series with a gyrator inductor of about 450 H), holds IOUT inside its compliance when the electrodes block DC, and a window on the compensation copy bounds the output current at about 43 µA when VIN sits past its range. Their figures, from the CI run at 35da040, are in the README, section 8, and take the place of this sheet's older figures where the two differ.
 
 The OTA and the CCII are drawn as one cell, excite_core. The bias block excite_bias, the ladder excite_ladder and the top level cirque_excite are schematics.
 
@@ -108,7 +108,7 @@ The output current into 1 kOhm at code 16 falls by 1.9 dB at 5 MHz at typical, w
 
 ![Output current against frequency](plots/transfer.png)
 
-The output impedance is set below 1 MHz by the 300 kOhm hold resistor in parallel with the cascoded replicas, and falls to 137 kOhm at 10 MHz at fast_hot.
+The curve is drawn with the hold in place (make plots PLOTS=impedance): the hold's inductance sets the impedance below its peak near 25 kHz, and the cascoded replicas' capacitance above it, with 1414 to 1576 kOhm at 1 MHz and 151 to 163 kOhm at 10 MHz over the corners.
 
 ![Output impedance against frequency](plots/impedance.png)
 
