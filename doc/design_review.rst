@@ -945,7 +945,7 @@ pairs' inputs (doc/failures.md, failure 23).
 
 The budget of the plan, section 5.3, gains the hold's line. The hold's offset
 (figure hold_vos_mv of the dc bench, ten samples a corner) drives V_os / (R_ser
-+ R_L) into the 1 kOhm load. The hold helper runs gave an offset sigma of 2.5 to 2.6 mV at every corner, which is 45 nA at 4 sigma at typical, 33 nA at slow_cold and 67 nA at fast_hot, where the rhigh series resistor is at its low corner (151 kOhm); the fast_hot line misses its 50 nA and stands in signoff/pending. The dc bench reads the settled current
++ R_L) into the 1 kOhm load. In the CI run at 35da040 the offset's sigma over ten samples is 3.05, 3.09 and 3.00 mV at typical, slow_cold and fast_hot, and the hold's DC resistance, read as the least compliance_zout of the same run, is 229.5, 318.2 and 150.7 kOhm, so the line is 52.9, 38.7 and 79.2 nA at 4 sigma. It misses its 50 nA at typical and at fast_hot, where rhigh is at its low corner, and stands in signoff/pending. The dc bench reads the settled current
 from 5 to 6 ms after supply-up, and keeps its 60 us supply-ramp run for the
 glitch alone.
 
