@@ -922,8 +922,10 @@ output current. The bound is V_th / (2 R_d). It follows rppd as R_SEL does
 and hardly moves with IBIAS (43.72 to 43.86 uA at fast_hot for IBIAS 8 to 12
 uA, schematic), but it follows the supply, which leaves small margins to the
 45 uA target and to the 250 mV peak at 3.0 V. At the start of a fault the
-current overshoots for about 0.3 us while the integrator slews (up to 97 uA in design runs on the schematic uA at
-fast_hot, overrange bench, figure peak_fault_ua); the row is a DC limit.
+current overshoots while the integrator slews: the CI run's overrange deck at
+fast_hot, code 0, into 1 kOhm, rerun with its trace written, peaks at 101 uA
+and stays above 50 uA for 0.5 us, then holds at 43.1 to 43.35 uA with no
+ringing. The row is a DC limit, and no row bounds the overshoot.
 
 7.2 Hold circuit
 ----------------
