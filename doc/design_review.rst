@@ -942,6 +942,20 @@ starts at its zero-current level without a preset switch. The plan's lossy
 gyrator with matched transconductors could not hold 0.3 V at its nanoampere
 pairs' inputs (doc/failures.md, failure 23).
 
+With the hold in place the operating point is hard to reach. gmin is 1e-11 S
+in both configurations (doc/failures.md, failure 28), and still, in the CI
+run, some runs of the zout, loop, flat, hold, compliance, load, noise,
+overrange, linearity and hold_step benches (mostly at fast_hot) reached an
+operating point only through ngspice's transient fallback, which starts the
+hold's timer discharged. In the AC benches a later operating point then
+converged: zout at fast_hot gives the same 30,771 kOhm at 10 kHz as a run
+whose operating point converged, and noise at fast_hot 9.462 against 9.459
+pA/rtHz. A deck whose only operating point falls back measures the hold in
+its fast mode (1.06 MOhm at 10 kHz); the datasheet's impedance curve deck
+therefore takes an operating point before its AC sweep, as the zout bench
+does. The rows catch such a run, since the fast mode misses zout_10k by a
+factor of five, but the convergence margin is thin.
+
 7.3 DC output current with the hold
 -----------------------------------
 

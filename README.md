@@ -6,7 +6,7 @@ The driver is a second-generation current conveyor (CCII) whose conveyed Z outpu
 
 ## 1. Block diagram
 
-The OTA and the CCII are drawn as one cell, excite_core. The bias block and the ladder are schematics. VREF returns both the ladder's current and the compensation copy's, about three times the signal current (83 µA peak at code 0 with rppd at bcs, design review record, section 3.1), so it needs a source of 10 Ohm or less. The fixed error that such a source adds is taken out by the trim.
+The OTA and the CCII, with the current bound, are drawn as one cell, excite_core. The bias block, the ladder and the hold circuit excite_hold are schematics. excite_hold, a 220 kOhm rhigh in series with a gyrator inductor of about 450 H to VREF, gives IOUT its DC path when the electrodes block DC, and the bound holds |IOUT| under about 43 µA when VIN sits past its range (section 8). VREF returns both the ladder's current and the compensation copy's, about three times the signal current (83 µA peak at code 0 with rppd at bcs, design review record, section 3.1), so it needs a source of 10 Ohm or less. The fixed error that such a source adds is taken out by the trim.
 
 ```
              +------------------------------------------+   Z
@@ -30,7 +30,7 @@ The macro has eleven pins. TRIM4..TRIM0 are static while the driver runs. IOUT's
 
 | Pin | Direction | Range | Nominal | Function |
 |---|---|---|---|---|
-| AVDD | supply | 3.0 to 3.6 V | 3.3 V | positive supply, 218 µA at typical while driving (CI run, section 3) |
+| AVDD | supply | 3.0 to 3.6 V | 3.3 V | positive supply, 243 µA at typical while driving (CI run, section 3) |
 | AVSS | ground | 0 V | 0 V | ground and substrate |
 | VIN | input | VREF ± 200 mV peak, 10 kHz to 1 MHz | VREF ± 200 mV | excitation voltage, from 1 kOhm or less |
 | VREF | input | AVDD / 2 | 1.65 V | mid-rail reference and ladder return, from 10 Ohm or less, carries up to 83 µA peak (design review record, section 3.1) |
@@ -40,38 +40,51 @@ The macro has eleven pins. TRIM4..TRIM0 are static while the driver runs. IOUT's
 
 ## 3. Results
 
-The table below lists every row of the specification and the project's own rows. Typical is the figure at typical (tt, 3.3 V, 27 C), or the median where typical gives several codes, conditions, frequencies or samples. Worst is taken over the three corners (typical, slow_cold: ss, 3.0 V, -20 C, fast_hot: ff, 3.6 V, 85 C) and over ten fixed-seed mismatch samples where the row has them. Every figure was made by `signoff run signoff/cirque_excite.toml` in the final CI run of 2026-12-23 described in section 7, on the extracted layout of excite_core (capacitance only) with excite_bias, excite_ladder and the top level as schematics, except zout_1meg_core, which comes from `signoff run signoff/excite_core.toml` in the same CI run, and the model rows, which come from the real-number model in the same run.
+The table below lists every row of the specification and the project's own rows. Typical is the figure at typical (tt, 3.3 V, 27 C), or the median where typical gives several codes, conditions, frequencies or samples. Worst is taken over the three corners (typical, slow_cold: ss, 3.0 V, -20 C, fast_hot: ff, 3.6 V, 85 C) and over ten fixed-seed mismatch samples where the row has them. Every figure was made by `signoff run signoff/cirque_excite.toml` in the CI run at commit 35da040 described in section 7, on the extracted layout of excite_core (capacitance only) with excite_bias, excite_ladder, excite_hold and the top level as schematics, except zout_1meg_core, which comes from `signoff run signoff/excite_core.toml` in the same run, and the model rows, which come from the real-number model in the same run.
 
 | Row | Limit | Typical | Worst | Where | Netlist |
 |---|---|---|---|---|---|
-| amplitude_trimmed | at most 3 % | 0.14 % | 0.69 % | slow_cold, 85 C, 3.0 V | extracted core |
-| untrimmed_spread (reported) | none | -1.25 % | -9.2 to +8.0 % | over corners | extracted core |
-| zout_1meg | at least 100 kOhm | 295 kOhm | 195 kOhm | fast_hot | extracted core |
-| zout_1meg_core (core configuration) | at least 100 kOhm | 295 kOhm | 195 kOhm | fast_hot | extracted core |
-| zout_5meg (stretch) | at least 50 kOhm | 228 kOhm | 173 kOhm | fast_hot | extracted core |
-| thd_1meg | at most -40 dBc | -53.6 dBc | -52.9 dBc | fast_hot, trimmed code | extracted core |
-| phase_margin | at least 55 deg | 76.6 deg | 72.2 deg | fast_hot, code 31, vin_dc +0.2 V | extracted core |
-| dc_output_current | at most 1 µA | 0.17 µA | 0.51 µA | fast_hot | extracted core |
-| supply_current | at most 730 µA | 218 µA | 218 µA | typical, 100 kHz | extracted core |
-| function_typical | at most 3 % | 0.57 % | 1.71 % | typical, 1 MHz | extracted core |
-| function_corners | at most 15 % | 1.14 % | 9.2 % | slow_cold, 1 MHz | extracted core |
-| model_agreement | at most 2 % | 0.0033 % | 0.0044 % | slow_cold | model against extracted core |
-| flatness (stretch) | at most 0.5 dB | 0.11 dB | 0.13 dB | fast_hot | extracted core |
-| hold_offset (project) | at most 0.45 V | 0.053 V | 0.20 V | slow_cold | extracted core |
-| hold_amplitude (project) | at most 15 % | 1.08 % | 9.1 % | slow_cold | extracted core |
-| gain_margin (project) | at least 10 dB | 17.0 dB | 15.1 dB | slow_cold, code 31, vin_dc +0.2 V | extracted core |
+| amplitude_trimmed | at most 3 % | 0.23 % | 0.73 % | fast_hot, -20 C, 3.0 V | extracted core |
+| untrimmed_spread (reported) | none | -0.93 % | -8.8 to +8.5 % | over corners | extracted core |
+| zout_1meg | at least 100 kOhm | 1492 kOhm | 1414 kOhm | slow_cold | extracted core |
+| zout_1meg_core (core configuration) | at least 100 kOhm | | 1414 kOhm | slow_cold | extracted core |
+| zout_5meg (stretch) | at least 50 kOhm | 307 kOhm | 291 kOhm | slow_cold | extracted core |
+| thd_1meg | at most -40 dBc | -54.4 dBc | -53.7 dBc | fast_hot, trimmed code | extracted core |
+| phase_margin | at least 55 deg | 77.0 deg | 72.7 deg | fast_hot, code 31, vin_dc +0.2 V | extracted core |
+| dc_output_current | at most 1 µA | 0.22 µA | 0.54 µA | slow_cold | extracted core |
+| supply_current | at most 730 µA | 243 µA | 243 µA | typical, 100 kHz | extracted core |
+| function_typical | at most 3 % | 0.22 % | 1.58 % | typical, 1 MHz | extracted core |
+| function_corners | at most 15 % | 0.89 % | 9.2 % | slow_cold, 1 MHz | extracted core |
+| model_agreement | at most 2 % | 0.0074 % | 0.44 % | fast_hot | model against extracted core |
+| flatness (stretch) | at most 0.5 dB | 0.12 dB | 0.14 dB | fast_hot | extracted core |
+| hold_offset (project) | at most 0.45 V | 0.050 V | 0.17 V | slow_cold | extracted core |
+| hold_amplitude (project) | at most 15 % | 1.04 % | 8.9 % | slow_cold | extracted core |
+| gain_margin (project) | at least 10 dB | 17.1 dB | 15.1 dB | slow_cold, code 31, vin_dc +0.2 V | extracted core |
 | x_range (project) | at least 0.3 V | | 0.370 V | slow_cold, code 0 | extracted core |
 | tail_headroom (project) | at least 0.2 V | | 0.41 V | slow_cold | extracted core |
 | ladder_tc (project) | within 170 ppm/K | -0.6 ppm/K | -16.8 ppm/K | fast_hot | ladder schematic |
-| powerup_glitch (project) | at most 20 µA | 9.3 µA | 13.3 µA | slow_cold, IBIAS ramped with AVDD | extracted core |
-| compliance_zout (project) | at least 100 kOhm | 298 kOhm | 196 kOhm | fast_hot, code 0, VIN at VREF + 0.2 V | extracted core |
-| model_amplitude (project) | 19.4 to 20.6 µA | 19.88 µA | 19.88 µA | typical only | model |
+| powerup_glitch (project) | at most 20 µA | 9.1 µA | 13.2 µA | slow_cold, IBIAS ramped with AVDD | extracted core |
+| compliance_zout (project) | at least 100 kOhm | 230 kOhm | 151 kOhm | fast_hot, code 0, VIN at VREF + 0.2 V | extracted core |
+| model_amplitude (project) | 19.4 to 20.6 µA | 19.95 µA | 19.95 µA | typical only | model |
+| overrange_current (project) | at most 50 µA | 36.2 µA | 43.3 µA | fast_hot, code 0, 100 Ohm | extracted core |
+| linearity_250mv (project) | at most 0.5 % | 0.0052 % | 0.0064 % | fast_hot, 100 kHz | extracted core |
+| zout_10k (project) | at least 5000 kOhm | 28,351 kOhm | 26,504 kOhm | slow_cold | extracted core, hold schematic |
+| zout_100k (project) | at least 10000 kOhm | 15,426 kOhm | 14,719 kOhm | slow_cold | extracted core, hold schematic |
+| zout_1meg_hold (project) | at least 1000 kOhm | 1492 kOhm | 1414 kOhm | slow_cold | extracted core, hold schematic |
+| load_100k (project) | within 0.3 % | -0.027 % | -0.028 % | slow_cold | extracted core |
+| load_10k (project) | within 0.5 % | -0.013 % | -0.017 % | slow_cold | extracted core |
+| noise_10k (project, .noise, with the load's noise) | at most 10 pA/rtHz | 8.77 | 9.46 | fast_hot | extracted core |
+| hold_impedance (project) | at least 20 MOhm | 26.0 MOhm | 24.6 MOhm | slow_cold | hold schematic |
+| hold_capacitance (project) | at most 30 fF | 28.8 fF | 29.0 fF | slow_cold | hold schematic |
+| hold_step_excursion (project) | at most 0.45 V | 0.24 V | 0.34 V | slow_cold, 10 nF | extracted core |
+| hold_step_ringing (project) | at most 0.5 | 0.0001 | 0.035 | fast_hot, 10 nF | extracted core |
+| hold_open_settled (project) | at most 10 mV | 4.4e-6 mV | 5.9e-6 mV | slow_cold | extracted core |
 
-Every row is met. What is not built yet is listed in signoff/pending, which CI prints. The crossing and mismatch runs made outside CI are recorded in doc/design_review.rst, sections 4 and 5. In `make crossing` of 2026-12-23 the least phase margin is 65.3 deg and the least gain margin 14.1 dB, both at the fastest loop case (ff, -20 C, 3.0 V, MIM bcs, rppd wcs, IBIAS 12 µA, code 31), and the worst THD is -48.4 dBc (fast_hot with IBIAS at 8 µA). In `make mismatch` of 2026-12-23, over 100 samples at typical and at slow_cold, the worst DC output current is 0.63 µA, the worst trimmed amplitude error 0.77% and the least phase margin at code 31 with VIN at VREF - 0.2 V 73.8 deg. The datasheet, doc/datasheet.md, gives these with the typical curves, the trim procedure, the real-number model and the trim yield of the model's records.
+Every row is met. What is not built or not met yet is listed in signoff/pending, which CI prints. The crossing and mismatch runs of the design review record, sections 4 and 5, were made before the current bound and the hold; only the loop at the fastest crossing was run again since (65.7 deg and 14.0 dB, `signoff sim crossing/crossing.toml loop --corner fastest_loop`). The datasheet, doc/datasheet.md, gives the typical curves, the trim procedure, the real-number model and the trim yield of the model's records; its figures still come from the CI run at commit 00264af, before the bound and the hold, except where it names the run at 35da040.
 
 ## 4. Layout
 
-excite_core is drawn by layout/excite_core.py from the kit's PCells and measures 92.4 µm by 376.3 µm (34,751 µm², as `make layout` printed it in the CI run of section 7). The input pair, the folding sinks and the load mirror are common-centroid, and each output device is interleaved with its Z replica with dummies at the row ends. Guard rings surround the input pair and both halves of the output stage. `signoff run signoff/excite_core.toml` finds no DRC error, an LVS match of 37 devices and 11 ports, and extracts the capacitance that the models configuration then simulates. The picture below is made by `make picture`.
+excite_core is drawn by layout/excite_core.py from the kit's PCells and measures 78.76 µm by 565.11 µm (44,508 µm², as `make layout` printed it in the CI run of section 7). The input pair, the folding sinks and the load mirror are common-centroid, and each output device is interleaved with its Z replica with dummies at the row ends. Guard rings surround the input pair and both halves of the output stage. The bound's threshold resistors are interleaved legs in a mirror-symmetric order, its comparator and mirror pairs are common-centroid, and its two 3 pF MIMs stand over the threshold and pair rows. `signoff run signoff/excite_core.toml` finds no DRC error, an LVS match of 60 devices and 11 ports, and extracts the capacitance that the models configuration then simulates. The picture below is made by `make picture`.
 
 ![excite_core layout](doc/excite_core_layout.png)
 
@@ -108,25 +121,10 @@ The sources are arranged as follows.
 
 ## 7. CI
 
-.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, installs Debian's Icarus Verilog if the machine has none, checks that ngspice, KLayout, signoff, iverilog and vvp are on the machine, then calls `make test`. The final CI run of 2026-12-23, at commit 00264af, was made by .ci/run in a fresh clone under /tmp with an empty HOME on the 8-core machine. It took 501 s in all, of which `make test` took 497 s and the spec check of the models configuration 427 s. That clone had no shared/ beside it, so signoff's lock check read N/A there. The lock was compared (PASS) by the CI run at commit 33c6ec9, made beside shared/ with the same figures, and by `signoff lock` at 00264af. pytest gave 152 passed. `signoff run signoff/cirque_excite.toml` ended `SIGNOFF PASS` and caught both of its planted faults, trim_bit_order (by function_typical) and ladder_unit_length (by model_amplitude, 18.02 µA). `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS`, with DRC, LVS, extraction and zout_1meg_core met and its layout fault (mim_plates) caught by LVS.
+.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, installs Debian's Icarus Verilog if the machine has none, checks that ngspice, KLayout, signoff, iverilog and vvp are on the machine, then calls `make test`. The final CI run of 2026-12-23, at commit 35da040, was made by .ci/run in a fresh clone with an empty HOME on the 8-core machine, with shared/ beside it. It took 1583 s in all, of which `make test` took 1579 s, above the 15 minutes aimed at; the hold's 60 ms and 100 ms transients are the longest runs. pytest gave 155 passed. `signoff run signoff/cirque_excite.toml` ended `SIGNOFF PASS`, with the lock compared (PASS), and caught both of its planted faults, trim_bit_order and ladder_unit_length. `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS`, with DRC, LVS, extraction and zout_1meg_core met and its layout fault (mim_plates) caught by LVS. signoff noted that several runs reached their operating point only through ngspice's transient fallback; the AC figures of those runs were compared with converged runs of the same decks and agree (design review record, section 7). After that run only documents, the impedance curve's deck and the plot script's footnote changed.
 
 ## 8. Current bound and hold circuit
 
-The driver now bounds its output current when VIN sits past its range, and a hold circuit, excite_hold, takes the place of the 300 kOhm resistor from IOUT to VREF (design review record, section 7). The figures below come from the CI run at commit 35da040, made by .ci/run in a fresh clone with an empty HOME on the 8-core machine, which ended `SIGNOFF PASS` on both configurations. They take the place of the older figures of sections 3, 4 and 7 wherever the two differ; those sections still describe the run at 00264af.
+The bound watches the compensation copy's output, which stands at the stage's net drive times the ladder's resistance, with two window comparators at VREF +- 0.262 of the half supply. Outside the window a proportional-plus-integral injector drives the gate of the conducting output device and beats the OTA, so the bound follows rppd as R_SEL does and not IBIAS. It follows the supply too, which leaves 43.3 µA against the 45 µA target at fast_hot. At the start of a fault the current overshoots to 101 µA for 0.5 µs before the integrator takes hold (the CI run's overrange deck at fast_hot, code 0, 1 kOhm, rerun with its trace written); no row bounds that overshoot. The hold circuit's power-up fast mode lowers its inductance about thirty times for the first 2 ms and fades out without a switch. Its rows are in section 3, and its design in the design review record, section 7.
 
-| Row (project) | Limit | Best | Worst |
-|---|---|---|---|
-| overrange_current | at most 50 µA (target 45 µA) | 30.3 µA | 43.26 µA (fast_hot) |
-| linearity_250mv | at most 0.5 % | 0.0042 % | 0.0064 % |
-| zout_10k | at least 5000 kOhm | 30,771 kOhm | 26,504 kOhm (slow_cold) |
-| zout_100k | at least 10000 kOhm | 16,196 kOhm | 14,719 kOhm (slow_cold) |
-| zout_1meg_hold | at least 1000 kOhm | 1576 kOhm | 1414 kOhm (slow_cold) |
-| load_100k, load_10k | within 0.3 % and 0.5 % | | -0.028 % and -0.017 % |
-| hold_step_excursion | at most 0.45 V | 0.115 V | 0.339 V |
-| hold_step_ringing | at most 0.5 | 0 | 0.035 |
-| hold_impedance | at least 20 MOhm | 27.9 MOhm | 24.6 MOhm |
-| hold_capacitance | at most 30 fF | 28.64 fF | 28.98 fF |
-| hold_open_settled | at most 10 mV | | 5.9e-6 mV |
-| noise_10k (.noise, with the load's own noise) | at most 10 pA/rtHz | 8.18 | 9.46 (fast_hot) |
-
-In the same run dc_output_current is at most 0.54 µA, phase_margin at least 72.7 deg, thd_1meg at most -53.71 dBc and supply_current 242.9 µA. The drawn core with the bound measures 78.76 µm by 565.11 µm (44,508 µm²) and matches its schematic with 60 devices. At the fastest crossing the loop keeps 65.7 deg and 14.0 dB (`signoff sim crossing/crossing.toml loop --corner fastest_loop`, after the bound was drawn). The CI run took 1583 s, of which `make test` took 1579 s, above the 15 minutes aimed at; the hold's 60 ms and 100 ms transients are the longest runs. The hold's offset term at fast_hot and its level trigger stand in signoff/pending. Several runs reach their operating point only through ngspice's transient fallback, which signoff notes; the AC figures of those runs agree with converged runs of the same decks.
+In the CI run of section 7 dc_output_current is at most 0.54 µA, phase_margin at least 72.7 deg, thd_1meg at most -53.71 dBc and supply_current 242.9 µA. The drawn core with the bound measures 78.76 µm by 565.11 µm (44,508 µm²) and matches its schematic with 60 devices. At the fastest crossing the loop keeps 65.7 deg and 14.0 dB (`signoff sim crossing/crossing.toml loop --corner fastest_loop`, after the bound was drawn). The CI run took 1583 s, of which `make test` took 1579 s, above the 15 minutes aimed at; the hold's 60 ms and 100 ms transients are the longest runs. The hold's offset term at fast_hot and its level trigger stand in signoff/pending. Several runs reach their operating point only through ngspice's transient fallback, which signoff notes; the AC figures of those runs agree with converged runs of the same decks.
