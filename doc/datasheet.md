@@ -16,7 +16,7 @@ The OTA and the CCII are drawn as one cell, excite_core. The bias block excite_b
              +------------------------------------------+   Z
   VIN ------>| INP            excite_core               |------+--> IOUT
              |  folded-cascode OTA -> Y, ng              |      |
-      +----->| INN  class-AB control, output devices     |     300k rhigh
+      +----->| INN  class-AB control, output devices     |     excite_hold
       |      |      compensation copy -> REF             |      |
       |      +-------------------+-----------------------+      |
       |                          | X                            |
@@ -205,12 +205,15 @@ The core's ports are labelled on Metal3 in its top cell, as listed below.
 
 ## 10. Verification status
 
-The final CI run of 2026-12-23 ended `SIGNOFF PASS` on both configurations. `signoff run signoff/cirque_excite.toml` met every row of the specification and every project row, and caught both circuit faults: trim_bit_order (the trim pins wired in reverse, caught by function_typical at 22.4 %) and ladder_unit_length (caught by model_amplitude at 18.02 µA). `signoff run signoff/excite_core.toml` found no DRC error, an LVS match of 37 devices and 11 ports and zout_1meg_core of 195.1 kOhm, and caught the layout fault mim_plates by LVS. pytest ran 152 tests, all passed.
+The final CI run of 2026-12-23, at commit 35da040, ended `SIGNOFF PASS` on both configurations. `signoff run signoff/cirque_excite.toml` met every row of the specification and every project row, and caught both circuit faults, trim_bit_order and ladder_unit_length. `signoff run signoff/excite_core.toml` found no DRC error, an LVS match of 60 devices and 11 ports and zout_1meg_core of at least 1414 kOhm, and caught the layout fault mim_plates by LVS. pytest ran 155 tests, all passed. The figures of sections 4 and 5 come from the earlier run at commit 00264af, before the current bound and the hold circuit; the README, section 3, gives every row from the run at 35da040.
 
-signoff/pending, which CI prints, holds one item. It is not a row of the specification and does not fail sign-off, but it stays open.
+signoff/pending, which CI prints, holds the items below. None is a row of the specification, and none fails sign-off, but each stays open.
 
 | Item | State |
 |---|---|
-| startup_hold | The power-up glitch on IOUT is bounded by the project row powerup_glitch (13.3 µA at slow_cold in CI, 16.4 µA at the crossing ss_passives_bcs) but not mended. A hold of the output stage until the bias and the tap tree are up is not built. |
+| startup_hold | The power-up glitch on IOUT is bounded by the project row powerup_glitch (13.2 µA at slow_cold in the run at 35da040) but not mended. A hold of the output stage until the bias and the tap tree are up is not built. |
+| hold_offset_term | The hold's offset drives 79.2 nA at 4 sigma into 1 kOhm at fast_hot and 52.9 nA at typical, against a budget line of 50 nA. |
+| hold_level_trigger | The hold's fast mode runs after supply-up only; a trigger on the IOUT level is not built. |
+| model_hold_admittance | The model's output admittance is still a resistor in parallel with a capacitor. |
 
-The following were not done. The bias block, the ladder and the top level are not drawn, so their wiring is not extracted. Antenna rules and voltages across devices are not checked by signoff. ngspice's devices are silent in transient, so no noise figure is given. The model's loop terms carry no mismatch.
+The following were not done. The bias block, the ladder and the top level are not drawn, so their wiring is not extracted. Antenna rules and voltages across devices are not checked by signoff. ngspice's devices are silent in transient, so the only noise figure is the .noise one of the row noise_10k. The model's loop terms carry no mismatch.
