@@ -113,3 +113,7 @@ With Gm1's n-well on its tail, the drain junction at vc was forward-biased when 
 ## 28. Operating point lost with the hold in place
 
 With the hold and its estimated wire loads, the operating point of the zout bench failed gmin and source stepping at typical. ngspice fell back to a transient operating point, which starts the hold's timer discharged, and the AC analysis then measured the hold in its fast mode: 1.06 MOhm at 10 kHz in place of 28 MOhm. gmin is now 1e-11 S in the configuration's simulator options, one decade above ngspice's default, and the operating point converges by dynamic gmin stepping at all three corners; on the hold before its wire loads, whose operating point converged at the default gmin, a gmin of 1e-11 S leaves the 10 kHz figure unchanged at 28.18 MOhm (single runs of the zout deck at typical). The open-load bench also stopped with "timestep too small" at the start of its burst at a 2 us step (0.5 us at fast_hot) and now runs at 0.2 us.
+
+## 29. Core configuration's zout bench lost the hold's subcircuit
+
+Once the top level placed excite_hold, the core configuration's zout bench, which lists only excite_core and includes the other blocks itself, stopped with "unknown subckt ... excite_hold" at every corner, and the first CI run with the hold failed on zout_1meg_core. The bench now includes circuit/excite_hold.sp beside the bias block and the ladder, and that configuration takes the same gmin as the models configuration. The datasheet's impedance curve deck, which ran its AC sweep with no operating point before it, fell back to a transient operating point at fast_hot and drew the hold in its fast mode (1.06 MOhm at 10 kHz); it now takes an operating point first, as the zout bench does, and reads 30,771 kOhm there.
