@@ -3,7 +3,7 @@ hold_z: the hold's own impedance and capacitance at IOUT
 * hold_z.sp   The hold alone at IOUT, bias block beside it
 * ----------------------------------------------------------------------------
 xbias  avdd 0 ibias vbp vcp vcn vbn excite_bias
-xhold  avdd 0 out vref vbp vcn excite_hold
+xhold  avdd 0 out vref vbp vcn 0 excite_hold
 
 * supply, reference and bias
 vdd    avdd   0 dc {vdd}

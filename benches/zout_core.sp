@@ -8,6 +8,8 @@ zout_core: impedance at IOUT at 1 and 5 MHz, drawn core
 .include circuit/excite_bias.sp
 .include circuit/excite_ladder.sp
 .include circuit/excite_hold.sp
+.include circuit/excite_pgood.sp
+.include circuit/excite_steer.sp
 .include circuit/cirque_excite.sp
 .include benches/harness.sp
 xdut   avdd 0 vin vref ibias trim4 trim3 trim2 trim1 trim0 iout cirque_excite

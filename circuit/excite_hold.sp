@@ -10,7 +10,7 @@
 * C returns to REF, so vc starts at REF when the supply comes up and the hold
 * starts at its zero-current level without a preset switch.
 
-.subckt excite_hold AVDD AVSS OUT REF VBP VCN
+.subckt excite_hold AVDD AVSS OUT REF VBP VCN PGB
 
 * ----------------------------------------------------------------------------
 * Series resistor
@@ -40,6 +40,7 @@ xmpt1   tail1 VBP  AVDD AVDD sg13_hv_pmos w=1u l=600u         ; 1/3000 of a unit
 * about a transient start with the hold still fast, hence 6.4 nA into 6 pF.
 xmptm   timer VBP  AVDD AVDD sg13_hv_pmos w=1u l=150u         ; 6.4 nA into 6 pF
 xctm    timer AVSS cap_cmim w=63u l=63u                        ; 6 pF, starts discharged at supply-up
+xmtr    timer PGB  AVSS AVSS sg13_hv_nmos w=1u l=1u           ; holds the timer at its start until power-good
 xmpf1   fast1 VBP  AVDD AVDD sg13_hv_pmos w=1u l=20u          ; about 30 times xmpt1, so L falls thirtyfold
 xmpfg   tail1 timer fast1 fast1 sg13_hv_pmos w=1u l=2u        ; own n-well, cuts off as timer nears AVDD
 
