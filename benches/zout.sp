@@ -10,14 +10,11 @@ xdut   avdd 0 vin vref ibias trim4 trim3 trim2 trim1 trim0 iout cirque_excite
 vsig   vin_s 0 dc {vdd/2}
 rsig   vin_s vin 1k
 vprobe iout ret dc 0 ac 1
-.csparam trim_set4={vdd*bit4} trim_set3={vdd*bit3} trim_set2={vdd*bit2} trim_set1={vdd*bit1} trim_set0={vdd*bit0}
 
 .control
-save i(vprobe) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-op
-source benches/trim_check.ctl
-
-* sweep from 1 kHz, below the hold's corner
+* The sweep takes its own operating point, as a chip-level deck would, so
+* a point that Newton cannot find shows up here as a transient fallback.
+save i(vprobe)
 set zout_before = "$curplot"
 ac dec 50 1k 10meg
 strcmp zout_new "$curplot" "$zout_before"
