@@ -43,25 +43,27 @@ set dc_flag = "$&dc_ok"
 set idle_text = "$&idle_ua"
 set glitch_text = "$&glitch_ua"
 
-* settled output current, second run from power-up
-* The hold settles in about L/(R + 1 kOhm), so at 40 to 60 us the first run
-* still reads its start. Its timer holds the fast mode (L about 15 H, 70 us)
-* for about 2 ms and has faded it out by 3 ms with the hold settled, so the
-* current is averaged from 5 to 6 ms.
+* settled output current, second run from the operating point
+* The hold settles in about L/(R + 1 kOhm), about 1 ms, so the first run still
+* reads its start. The second starts with the supply up, where the operating
+* point is the settled state with the hold in its slow mode, and averages the
+* current over the last 50 us of a short run.
+alterparam ramp0=1
+reset
 set settle_before = "$curplot"
-tran 1u 6m 0 20u
+tran 1u 100u 0 1u
 strcmp settle_new "$curplot" "$settle_before"
-meas tran ioutavg avg i(vlo) from=5m to=6m
+meas tran ioutavg avg i(vlo) from=50u to=100u
 let iout_ua = abs(ioutavg)*1e6
 
 * the hold's own offset, port against VREF, which drives its offset term
 let hold_offset = v(xdut.xhold.port) - v(vref)
-meas tran hold_vos avg hold_offset from=5m to=6m
+meas tran hold_vos avg hold_offset from=50u to=100u
 let hold_vos_mv = hold_vos*1e3
 let settle_ok = 0
 if $settle_new ne 0
   let settle_end = time[length(time) - 1]
-  if settle_end > 5.99m
+  if settle_end > 99.9u
     let settle_ok = 1
   end
 end
@@ -74,7 +76,7 @@ if $dc_flag = 1
     echo "glitch_ua = $glitch_text"
     echo "hold_vos_mv = $&hold_vos_mv"
   else
-    echo "ERROR dc: the settling run failed or stopped short of 6 ms"
+    echo "ERROR dc: the settling run failed or stopped short of 100 us"
     quit 1
   end
 else

@@ -1,13 +1,14 @@
-hold: purely capacitive electrodes, IOUT after 60 ms and the sine after it
+hold: purely capacitive electrodes, IOUT settled and the sine after it
 * ----------------------------------------------------------------------------
 * hold.sp   Compliance with electrodes that block DC
 * ----------------------------------------------------------------------------
 .include circuit/cirque_excite.sp
 .include benches/harness.sp
 xdut   avdd 0 vin vref ibias trim4 trim3 trim2 trim1 trim0 iout cirque_excite
-.param code=16 ramp0=1 tramp=10u ttrim=10n ton=60m
+.param code=16 ramp0=1 tramp=10u ttrim=10n ton=50u
 
-* the sine starts after the electrodes have settled
+* The operating point is the settled state, electrodes charged to the hold's
+* level, so the sine can start after a short quiet run.
 vsig   vin_s 0 dc {vdd/2} sin({vdd/2} 0.2 100k {ton})
 rsig   vin_s vin 1k
 
@@ -21,18 +22,35 @@ ce1    e1 t1 20n
 rtis   t1 t2 1k
 ce2    t2 ret 20n
 
-* electrodes start discharged
-.ic v(iout)={vdd/2} v(e1)={vdd/2} v(t1)={vdd/2} v(t2)={vdd/2}
-
 .option method=gear reltol=1e-4
 .control
 save i(vlo) v(iout) v(vref)
-tran 20n 60.03m 0 20u
-meas tran vhold find v(iout) at=59.99m
-meas tran vrefhold find v(vref) at=59.99m
+set hold_before = "$curplot"
+tran 20n 80u 0 100n
+strcmp hold_new "$curplot" "$hold_before"
+if $hold_new = 0
+  echo "ERROR hold: the transient failed"
+  quit 1
+end
+let hold_end = time[length(time) - 1]
+if hold_end < 79.9u
+  echo "ERROR hold: the transient stopped short of 80 us"
+  quit 1
+end
+meas tran vhold find v(iout) at=49u
+meas tran vrefhold find v(vref) at=49u
+
+* A transient fallback for the operating point starts the electrodes
+* discharged, and IOUT then still moves before the sine.
+meas tran vstart find v(iout) at=5u
+let hold_drift = abs(vhold - vstart)
+if hold_drift > 2m
+  echo "ERROR hold: IOUT moved by $&hold_drift V before the sine, so the operating point was not the settled state"
+  quit 1
+end
 let amp_freq = 100k
-let amp_from = 60.01m
-let amp_to   = 60.03m
+let amp_from = 60u
+let amp_to   = 80u
 source benches/amplitude.ctl
 let amp = amp_value
 let hold_offset_v = abs(vhold - vrefhold)
