@@ -22,6 +22,10 @@ ce1    e1 t1 20n
 rtis   t1 t2 1k
 ce2    t2 ret 20n
 
+* The tissue between the electrodes has no DC path, so it is set at VREF for
+* the operating point, as a floating pair there sends it to the fallback.
+.ic v(t1)={vdd/2} v(t2)={vdd/2}
+
 .option method=gear reltol=1e-4
 .control
 save i(vlo) v(iout) v(vref)
