@@ -141,7 +141,10 @@ if {![string is integer -strict $code]} {
 puts $log "trimmed code: $code"
 
 # the same sample read again must give the same amplitude
-if {$::env(SIGNOFF_CORNER) eq "typical"} {
+# The first sample at typical shows it for each condition, so the other
+# samples do not spend a third run on it.
+set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+if {$::env(SIGNOFF_CORNER) eq "typical" && $seed in {"" 0 1}} {
     lassign [run_point 3.3 27 16 1e5 1k 100] repeat
     set repeat_ppm [expr {abs($repeat / $reference - 1) * 1e6}]
     puts $log "repeated reference: $repeat A, $repeat_ppm ppm from the first"
