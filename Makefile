@@ -5,7 +5,7 @@
 CONFIG  := signoff/cirque_excite.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main test pytest signoff generated crossing mismatch plots model-codes model-frequency trim-yield layout picture
+.PHONY: main test pytest signoff generated crossing mismatch plots model-codes model-frequency trim-yield leadoff layout picture
 
 # main bench at typical
 .DEFAULT_GOAL := main
@@ -71,3 +71,7 @@ model-frequency:
 
 trim-yield:
 	tclsh records/model_records.tcl yield
+
+# hold through 30 ms of lead-off and the reconnection, typical, run folder in build/leadoff
+leadoff: layout
+	signoff sim $(CONFIG) leadoff --corner typical --out build/leadoff

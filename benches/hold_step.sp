@@ -20,6 +20,11 @@ ce1    e1 t1 {celec}
 rtis   t1 t2 1k
 ce2    t2 ret {celec}
 
+* electrodes start discharged
+* The pair between the electrodes has no DC path, and left floating it sent
+* the operating point to the transient fallback.
+.ic v(t1)={vdd*ramp0/2} v(t2)={vdd*ramp0/2}
+
 .option method=gear reltol=1e-4
 .control
 save v(iout) v(vref) i(vlo)

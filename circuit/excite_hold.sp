@@ -9,6 +9,22 @@
 * and the loop takes out Gm2's offset. The DC hold is then the resistor alone.
 * C returns to REF, so vc starts at REF when the supply comes up and the hold
 * starts at its zero-current level without a preset switch.
+*
+* Two clamps bound vc near REF +- V_clamp, about 0.5 V, the knee of Gm2's
+* curve, so a long overload winds C up by at most about 0.8 V (Gm1's fast
+* current in the clamp). The clamps' current drains the timer, so the fast
+* mode runs while vc sits on a clamp and fades once vc has left it. The
+* trigger is taken on vc, which carries only the DC state, so the sine at
+* IOUT cannot reach it.
+*
+* Newton finds the operating point (by dynamic gmin or source stepping)
+* because no state hangs on a charge: vc is set by the loop and cannot leave
+* the clamp window while the stepping moves through nanoampere levels, the
+* timer is charged to AVDD, and the levels and replicas carry defined
+* currents. The lossless loop with vc free to run to a rail fell back to the
+* transient operating point. The stepping is sensitive to the clamp sizes:
+* wider clamps (2u/9u with 40u replicas) and a trigger taken through gates
+* both failed it in some decks, so keep these sizes.
 
 .subckt excite_hold AVDD AVSS OUT REF VBP VCN PGB
 
@@ -30,7 +46,8 @@ xmpt1   tail1 VBP  AVDD AVDD sg13_hv_pmos w=1u l=600u         ; 1/3000 of a unit
 * Fast mode and power-up timer
 * ----------------------------------------------------------------------------
 
-* The timer node starts at AVSS and is charged by 6.4 nA. While it is low the
+* The timer node starts at AVSS and is charged by 6.4 nA, and in DC it sits at
+* AVDD unless vc is on a clamp (level trigger below). While it is low the
 * fast source adds about 30 times the slow tail, and as it rises past
 * AVDD - 1 V, about 2 ms after supply-up, the gate device fades that current
 * out, so L moves from its fast to its slow value with no edge and vc is
@@ -80,6 +97,46 @@ xmnc3b  port VCN  ns3b AVSS sg13_hv_nmos w=2u l=1u            ; cascode, matched
 xmn3b   ns3b dr3a AVSS AVSS sg13_hv_nmos w=2u l=16u           ; matched to xmn3a
 
 * ----------------------------------------------------------------------------
+* Clamp levels, REF +- V_clamp
+* ----------------------------------------------------------------------------
+
+* V_clamp is a copy of Gm2's tail through rppd, so it follows Gm2's
+* degeneration and sits near the knee of Gm2's curve (about 0.5 V, where the
+* correction is 1.6 uA of its 1.8 uA).
+xmpcu   upper VBP  AVDD AVDD sg13_hv_pmos w=10u l=10u         ; copy of a Gm2 tail, 0.9 uA
+xrcu    upper REF  AVDD rppd w=0.5u l=1200u                    ; V_clamp with the replica's share taken out
+xrcl    REF  lower AVDD rppd w=0.5u l=1200u                    ; matched to xrcu
+xmncl   lower nbias AVSS AVSS sg13_hv_nmos w=2u l=16u          ; 0.9 uA, the unbalanced part flows into REF
+
+* NMOS bias
+xmpnb   nbias VBP  AVDD AVDD sg13_hv_pmos w=10u l=10u         ; 0.9 uA
+xmnnb   nbias nbias AVSS AVSS sg13_hv_nmos w=2u l=16u          ; diode of the NMOS copies
+
+* replicas at the clamp levels
+xmpru   upper_gate upper_gate upper AVDD sg13_hv_pmos w=4u l=2u  ; 90 nA, weak inversion
+xmnru   upper_gate nbias AVSS AVSS sg13_hv_nmos w=0.5u l=40u     ; a tenth of xmnnb
+xmprl   lower_gate VBP AVDD AVDD sg13_hv_pmos w=1u l=10u         ; a tenth of a tail copy
+xmnrl   lower_gate lower_gate lower AVSS sg13_hv_nmos w=4u l=2u  ; 90 nA, weak inversion
+
+* ----------------------------------------------------------------------------
+* Clamps on vc and the level trigger
+* ----------------------------------------------------------------------------
+
+* Each clamp is a ninetieth of its replica, so it carries about 1 nA with vc at
+* its level and a thousandth of that 0.2 V inside it. The two currents are
+* summed in trigger and drain the timer ten times over, so Gm1's slow current
+* alone in a clamp outruns the 6.4 nA charge. The fast mode then pushes Gm1's
+* fast current into the clamp, which holds it on until vc leaves, and fades as
+* the timer recharges. With the fast current the clamps work in strong
+* inversion and vc stands about 0.8 V from REF.
+xmpcv   trigger upper_gate vc AVDD sg13_hv_pmos w=1u l=45u      ; vc above REF + V_clamp
+xmncv   trigger_p lower_gate vc AVSS sg13_hv_nmos w=1u l=45u    ; vc below REF - V_clamp
+xmptd   trigger_p trigger_p AVDD AVDD sg13_hv_pmos w=1u l=10u  ; folds the lower clamp's current
+xmpto   trigger trigger_p AVDD AVDD sg13_hv_pmos w=1u l=10u    ; matched to xmptd
+xmntd   trigger trigger AVSS AVSS sg13_hv_nmos w=1u l=10u      ; sum of both clamps
+xmnto   timer trigger AVSS AVSS sg13_hv_nmos w=10u l=10u       ; ten times, beats the 6.4 nA timer charge
+
+* ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 
@@ -88,5 +145,8 @@ xcw2    vc    AVSS cparasitic c=8f                               ; integrator no
 xcw3    mir   AVSS cparasitic c=3f                               ; mirror gates beside the pair
 xcw4    tail1 AVSS cparasitic c=3f                               ; tail to pair and fast source
 xcw5    timer AVSS cparasitic c=5f                               ; timer MIM to the fade device
+xcw6    upper AVSS cparasitic c=5f                               ; clamp level along its rppd
+xcw7    lower AVSS cparasitic c=5f                               ; same for the lower level
+xcw8    trigger AVSS cparasitic c=3f                             ; clamp drains to the timer sink
 
 .ends excite_hold
