@@ -117,3 +117,20 @@ With the hold and its estimated wire loads, the operating point of the zout benc
 ## 29. Core configuration's zout bench lost the hold's subcircuit
 
 Once the top level placed excite_hold, the core configuration's zout bench, which lists only excite_core and includes the other blocks itself, stopped with "unknown subckt ... excite_hold" at every corner, and the first CI run with the hold failed on zout_1meg_core. The bench now includes circuit/excite_hold.sp beside the bias block and the ladder, and that configuration takes the same gmin as the models configuration. The datasheet's impedance curve deck, which ran its AC sweep with no operating point before it, fell back to a transient operating point at fast_hot and drew the hold in its fast mode (1.06 MOhm at 10 kHz); it now takes an operating point first, as the zout bench does, and reads 30,771 kOhm there.
+
+## 30. Transient fallback at ngspice's default gmin
+
+With gmin back at ngspice's default of 1e-12 S, the zout deck's `ac`, which takes its own operating point, failed gmin and source stepping at typical and fast_hot and ran about a transient start with the hold's timer discharged: 1062 kOhm at 10 kHz at typical, the fast mode's figure. The hold with its timer removed still fell back at typical, while a 5 MOhm loss across the integrator converged by dynamic gmin stepping at both corners, so the lossless nanoampere loop was the cause. The hold bench, which starts from its operating point, also fell back because the tissue node between the two electrodes had no DC path. Clamps on the integrator node (failure 31) and an initial condition on that tissue node in the hold and hold_step decks let every deck converge by gmin or source stepping.
+
+## 31. Anti-windup clamps on the hold's integrator
+
+The clamps hold vc at REF plus or minus a copy of Gm2's tail through rppd (0.46 V at fast_hot, 0.50 V at typical and 0.55 V at slow_cold), the knee of Gm2's curve, where the correction is 1.6 uA of its 1.8 uA. Their current, mirrored ten times, drains the fast-mode timer, which is the level trigger. Four other sizings and structures were tried on the way:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 2 | wider clamps (2u/9u) with 40u/2u replicas, to bound vc at 0.66 V in the fast mode | recovery 2.36 ms into 10 nF, but 4 of 9 decks fell back to the transient operating point |
+| 3 | 10u replicas, 1u/18u clamps | the recovery deck pulled to AVDD fell back at typical |
+| 4 | trigger read through NMOS pairs at the clamp levels, draining the timer | 12 recovery cases met (2.84 ms worst), but the AVSS-pull decks fell back at typical; with the timer drain cut they converged, so the stiff timer node was the cause |
+| 5 | pairs steering the fast current straight into Gm1's tail | fell back at typical and slow_cold in every deck |
+
+The kept sizing (1u/45u clamps, 4u/2u replicas) bounds vc at about 0.51 V with Gm1's slow current, and at 0.81 V once the fast current drives the clamps into strong inversion, about 0.1 V past Gm2's full correction. Its convergence is narrow: the pull switch's off-resistance in the recovery deck (1 TOhm against 10 GOhm) moved one deck into the fallback while the clamps were sized.
