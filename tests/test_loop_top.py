@@ -13,7 +13,7 @@ REPOSITORY = Path(__file__).resolve().parents[1]
 GENERATOR = Path("benches") / "loop_top.tcl"
 TOP = Path("circuit") / "cirque_excite.sp"
 COMMITTED = REPOSITORY / "benches" / "loop_top.sp"
-CORE_LINE = "xcore   AVDD AVSS VIN SENSE X IOUT VREF VBP VCP VCN VBN         excite_core\n"
+CORE_LINE = "xcore   AVDD AVSS VIN SENSE X ZOUT VREF VBP VCP VCN VBN         excite_core\n"
 INSTANCE = re.compile(r"^\s*x\w+\s", re.IGNORECASE)
 TIMEOUT = 30
 
