@@ -1070,3 +1070,105 @@ glitch alone.
        failure 25); open-load run with the hold.
      - Project row hold_open_settled: at most 5.9e-6 mV. The hold_z bench prints the
        hold's least real part.
+
+8. Review of the bound and the hold
+===================================
+
+The review of the current bound and the hold circuit found the hold right in
+the steady state but wrong at its edges. The fixes add a power-good detector
+(excite_pgood), an output steering block (excite_steer), clamps and a level
+trigger on the hold's integrator, and ngspice's default gmin in both
+configurations. Figures below are from the CI run named in the README,
+section 7, unless a row names another run.
+
+8.1 Power-good and output steering
+----------------------------------
+
+excite_pgood feeds a copy of the bias block's PMOS unit current through one
+PMOS V_SG and a 290 kOhm rppd drop into a node that a sink from VBN pulls
+down at half the source's current. The node rises only once IBIAS flows and
+AVDD covers V_SG, the drop and the sense device's V_GS, and a second sink,
+switched by PGB, gives 0.16 to 0.31 V of hysteresis. PG rose once in every
+power-up run, at 1.4 V of supply at fast_hot, 1.8 V at typical and 2.2 V at
+slow_cold with IBIAS ramped with the supply, and at 2.67 V at ss, -20 C with
+12 uA of IBIAS held constant. excite_steer sends the core's Z current to VREF
+until PG rises and to IOUT after it, through transmission gates that make
+before they break, so the Z replicas stay saturated and the change-over does
+not glitch. PGB also holds the hold's fast-mode timer at its start.
+
+8.2 Clamps and level trigger
+----------------------------
+
+Two subthreshold clamps bound the integrator node vc at REF plus or minus a
+copy of Gm2's tail through rppd (0.46 V at fast_hot, 0.50 V at typical, 0.55 V
+at slow_cold), the knee of Gm2's curve, where the correction is 1.6 uA of its
+1.8 uA. Their gates come from diode-connected replicas at the clamp levels.
+The clamps' current, mirrored ten times, drains the timer, so the fast mode
+runs while vc sits on a clamp and fades out about 2 ms after vc leaves it,
+with the capacitor untouched. The trigger is taken on vc, which carries only
+the DC state, so the 0.4 V sine into 20 kOhm cannot trip it. In the fast mode
+the clamps run in strong inversion and vc stands at about 0.81 V from REF,
+about 0.1 V past Gm2's full correction.
+
+8.3 Findings
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - E1
+     - A 10 ms supply ramp ended the fast mode before the supply was up:
+       1.17 V into 1 nF electrodes.
+     - serious
+     - Power-good holds the core's output steered to VREF and the timer at
+       its start (section 8.1). The deck's error current, which stands for
+       the driver's own, follows PG.
+     - Project row powerup_current (ramps of 10 us, 1 ms and 10 ms):
+       @POWERUP@. Rows hold_step_excursion and hold_step_ringing at ramps of
+       10 us and 10 ms: @HOLDSTEP@. Into 1 nF on the 10 ms ramp the excursion
+       is still above 0.45 V, because PG rises where the hold cannot yet sink
+       the error (doc/failures.md, failure 32); it stands in signoff/pending.
+   * - E2
+     - The integrator wound up: 36 to 40 ms back within 0.45 V after IOUT
+       was pulled to a rail for 20 ms.
+     - serious
+     - Clamps on vc and the level trigger into the fast mode (section 8.2).
+     - Project row hold_recovery (pulled to AVSS and to AVDD through
+       100 kOhm for 20 ms, then 1 nF and 10 nF electrodes): @RECOVERY@. The
+       lead-off record (`make leadoff`): @LEADOFF@.
+   * - E3
+     - The operating point was found only by the transient fallback, which
+       left the hold in its fast mode for a plain AC deck.
+     - serious
+     - Default gmin in both configurations, the zout decks run `ac` with no
+       `op` before it, clamps bound vc, and the tissue node between two
+       electrodes gets an initial condition in the hold and hold_step decks.
+     - Rows zout_10k, zout_100k and zout_1meg_hold from that plain `ac`:
+       @ZOUT@. @FALLBACK@
+   * - E4
+     - The bound had 12 % to its limit and no mismatch samples.
+     - minor
+     - Ten fixed-seed samples at the tightest case of each row.
+     - Project rows overrange_mismatch (fast_hot, code 0, 100 Ohm) and
+       linearity_mismatch (fast_hot, 100 kHz): @E4@.
+   * - E5
+     - CI took 1795 s of `make test`.
+     - minor
+     - Load, dc and hold benches start from the settled operating point,
+       the trim's amplitude runs take 100 steps a period and repeat the
+       reference on the first sample only, the linearity runs 200 steps a
+       period, and the bound's mismatch samples run the DC sweep alone.
+     - CI time printed by .ci/run: @CITIME@.
+   * - E6
+     - The bound costs 25 uA of supply for a circuit that acts only under a
+       fault.
+     - minor
+     - Not changed: the bound's tails are inside the drawn core, and smaller
+       ones come with the drawing of the whole macro.
+     - supply_current: @SUPPLY@.

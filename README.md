@@ -6,22 +6,22 @@ The driver is a second-generation current conveyor (CCII) whose conveyed Z outpu
 
 ## 1. Block diagram
 
-The OTA and the CCII, with the current bound, are drawn as one cell, excite_core. The bias block, the ladder and the hold circuit excite_hold are schematics. excite_hold, a 220 kOhm rhigh in series with a gyrator inductor of about 450 H to VREF, gives IOUT its DC path when the electrodes block DC, and the bound holds |IOUT| under about 43 µA when VIN sits past its range (section 8). VREF returns both the ladder's current and the compensation copy's, about three times the signal current (83 µA peak at code 0 with rppd at bcs, design review record, section 3.1), so it needs a source of 10 Ohm or less. The fixed error that such a source adds is taken out by the trim.
+The OTA and the CCII, with the current bound, are drawn as one cell, excite_core. The bias block, the ladder, the hold circuit excite_hold, the power-good detector excite_pgood and the output steering excite_steer are schematics. excite_hold, a 220 kOhm rhigh in series with a gyrator inductor of about 450 H to VREF, gives IOUT its DC path when the electrodes block DC, and the bound holds |IOUT| under about 44 µA when VIN sits past its range (section 8). Until the bias and the supply let the core work, excite_pgood keeps PG low, excite_steer sends the core's Z current to VREF instead of IOUT, and the hold's fast-mode timer is held at its start. VREF returns both the ladder's current and the compensation copy's, about three times the signal current (83 µA peak at code 0 with rppd at bcs, design review record, section 3.1), so it needs a source of 10 Ohm or less. The fixed error that such a source adds is taken out by the trim.
 
 ```
-             +------------------------------------------+   Z
-  VIN ------>| INP            excite_core               |------> IOUT
-             |  folded-cascode OTA -> Y, ng              |
-      +----->| INN  class-AB control, output devices     |
-      |      |      compensation copy -> REF             |
-      |      +-------------------+-----------------------+
-      |                          | X
-      |      +-------------------+-----------------------+
-      +------| SENSE    excite_ladder          TOP        |
-             |  tap tree <- TRIM4..TRIM0                  |
-             |                                 REF -------+------ VREF
+             +------------------------------------------+  Z   +-------------+
+  VIN ------>| INP            excite_core               |----->| excite_steer|---+--> IOUT
+             |  folded-cascode OTA -> Y, ng              |      |  PG: IOUT   |   |
+      +----->| INN  class-AB control, output devices     |      |  else: VREF |  excite_hold
+      |      |      compensation copy -> REF             |      +------+------+   |
+      |      +-------------------+-----------------------+             |          |
+      |                          | X                                   PG, PGB    |
+      |      +-------------------+-----------------------+             |          |
+      +------| SENSE    excite_ladder          TOP        |      +------+------+   |
+             |  tap tree <- TRIM4..TRIM0                  |      | excite_pgood|   |
+             |                                 REF -------+------+-------------+---+--- VREF
              +--------------------------------------------+
-  IBIAS ---> excite_bias ---> VBP VCP VCN VBN (core)
+  IBIAS ---> excite_bias ---> VBP VCP VCN VBN (core, hold, power-good)
 ```
 
 ## 2. Pins
@@ -123,8 +123,10 @@ The sources are arranged as follows.
 
 .ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, installs Debian's Icarus Verilog if the machine has none, checks that ngspice, KLayout, signoff, iverilog and vvp are on the machine, then calls `make test`. The final CI run of 2026-12-23, at commit 35da040, was made by .ci/run in a fresh clone with an empty HOME on the 8-core machine, with shared/ beside it. It took 1583 s in all, of which `make test` took 1579 s, above the 15 minutes aimed at; the hold's 60 ms and 100 ms transients are the longest runs. pytest gave 155 passed. `signoff run signoff/cirque_excite.toml` ended `SIGNOFF PASS`, with the lock compared (PASS), and caught both of its planted faults, trim_bit_order and ladder_unit_length. `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS`, with DRC, LVS, extraction and zout_1meg_core met and its layout fault (mim_plates) caught by LVS. signoff noted that several runs reached their operating point only through ngspice's transient fallback; the AC figures of those runs were compared with converged runs of the same decks and agree (design review record, section 7). After that run only documents, the impedance curve's deck and the plot script's footnote changed.
 
-## 8. Current bound and hold circuit
+## 8. Current bound, hold circuit and power-good
 
-The bound watches the compensation copy's output, which stands at the stage's net drive times the ladder's resistance, with two window comparators at VREF +- 0.262 of the half supply. Outside the window a proportional-plus-integral injector drives the gate of the conducting output device and beats the OTA, so the bound follows rppd as R_SEL does and not IBIAS. It follows the supply too, which leaves 43.3 µA against the 45 µA target at fast_hot. At the start of a fault the current overshoots to 101 µA for 0.5 µs before the integrator takes hold (the CI run's overrange deck at fast_hot, code 0, 1 kOhm, rerun with its trace written); no row bounds that overshoot. The hold circuit's power-up fast mode lowers its inductance about thirty times for the first 2 ms and fades out without a switch. Its rows are in section 3, and its design in the design review record, section 7.
+The bound watches the compensation copy's output, which stands at the stage's net drive times the ladder's resistance, with two window comparators at VREF +- 0.262 of the half supply. Outside the window a proportional-plus-integral injector drives the gate of the conducting output device and beats the OTA, so the bound follows rppd as R_SEL does and not IBIAS. It follows the supply too. At the start of a fault the current overshoots to about 100 µA for 0.5 µs before the integrator takes hold (the overrange deck at fast_hot, code 0, 1 kOhm, in the run at 35da040); no row bounds that overshoot.
 
-In the CI run of section 7 dc_output_current is at most 0.54 µA, phase_margin at least 72.7 deg, thd_1meg at most -53.71 dBc and supply_current 242.9 µA. The drawn core with the bound measures 78.76 µm by 565.11 µm (44,508 µm²) and matches its schematic with 60 devices. At the fastest crossing the loop keeps 65.7 deg and 14.0 dB (`signoff sim crossing/crossing.toml loop --corner fastest_loop`, after the bound was drawn). The CI run took 1583 s, of which `make test` took 1579 s, above the 15 minutes aimed at; the hold's 60 ms and 100 ms transients are the longest runs. The hold's offset term at fast_hot and its level trigger stand in signoff/pending. Several runs reach their operating point only through ngspice's transient fallback, which signoff notes; the AC figures of those runs agree with converged runs of the same decks.
+The hold is a 220 kOhm rhigh in series with a lossless gyrator inductor of about 450 H. Two subthreshold clamps bound its integrator node within about 0.5 V of VREF, the knee of the correction transconductor, and their current drains the fast-mode timer, so the fast mode (inductance about thirty times lower) runs while the integrator sits on a clamp and for about 2 ms after power-good, and fades out without a switch. The power-good detector excite_pgood rises once the bias current flows and the supply covers one V_SG, an rppd drop and one V_GS, with hysteresis. Until then excite_steer sends the core's Z current to VREF and the hold's timer is held at its start. Their design is in the design review record, section 8.
+
+@SECTION8FIGURES@

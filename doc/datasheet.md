@@ -8,7 +8,7 @@ The driver is a second-generation current conveyor (CCII) whose conveyed Z outpu
 
     I(IOUT) = (V(VIN) - V(VREF)) / R_SEL,    R_SEL = 10 kOhm x (1 + (TRIM - 16) / 80)
 
-The OTA's output branch drives both gates of the class-AB output stage, with a floating class-AB pair between them that stays in strong inversion over the whole swing. The output devices supply the ladder current at X, and cascoded replicas on the same gates copy it to Z. The loop is compensated by Miller capacitors on a copy of the output stage, twice its size, that drives its own rppd load to VREF, so no compensation current flows into X or is copied to IOUT. The tap is sensed through a transmission-gate tree that carries no current, so the switches' resistance does not enter the amplitude. A hold circuit, excite_hold (a 220 kOhm rhigh in series with a gyrator inductor of about 450 H), holds IOUT inside its compliance when the electrodes block DC, and a window on the compensation copy bounds the output current at about 43 µA when VIN sits past its range. Their figures, from the CI run at 35da040, are in the README, section 8, and take the place of this sheet's older figures where the two differ.
+The OTA's output branch drives both gates of the class-AB output stage, with a floating class-AB pair between them that stays in strong inversion over the whole swing. The output devices supply the ladder current at X, and cascoded replicas on the same gates copy it to Z. The loop is compensated by Miller capacitors on a copy of the output stage, twice its size, that drives its own rppd load to VREF, so no compensation current flows into X or is copied to IOUT. The tap is sensed through a transmission-gate tree that carries no current, so the switches' resistance does not enter the amplitude. A hold circuit, excite_hold (a 220 kOhm rhigh in series with a gyrator inductor of about 450 H, with clamps on its integrator), holds IOUT inside its compliance when the electrodes block DC, and a window on the compensation copy bounds the output current at about 44 µA when VIN sits past its range. A power-good detector, excite_pgood, keeps the core's output steered to VREF by excite_steer until the bias and the supply are up. Their figures, from the CI run at @COMMIT@, are in the README, sections 3 and 8, and take the place of this sheet's older figures where the two differ.
 
 The OTA and the CCII are drawn as one cell, excite_core. The bias block excite_bias, the ladder excite_ladder and the top level cirque_excite are schematics.
 
@@ -205,15 +205,4 @@ The core's ports are labelled on Metal3 in its top cell, as listed below.
 
 ## 10. Verification status
 
-The final CI run of 2026-12-23, at commit 35da040, ended `SIGNOFF PASS` on both configurations. `signoff run signoff/cirque_excite.toml` met every row of the specification and every project row, and caught both circuit faults, trim_bit_order and ladder_unit_length. `signoff run signoff/excite_core.toml` found no DRC error, an LVS match of 60 devices and 11 ports and zout_1meg_core of at least 1414 kOhm, and caught the layout fault mim_plates by LVS. pytest ran 155 tests, all passed. The figures of sections 4 and 5 come from the earlier run at commit 00264af, before the current bound and the hold circuit; the README, section 3, gives every row from the run at 35da040.
-
-signoff/pending, which CI prints, holds the items below. None is a row of the specification, and none fails sign-off, but each stays open.
-
-| Item | State |
-|---|---|
-| startup_hold | The power-up glitch on IOUT is bounded by the project row powerup_glitch (13.2 µA at slow_cold in the run at 35da040) but not mended. A hold of the output stage until the bias and the tap tree are up is not built. |
-| hold_offset_term | The hold's offset drives 79.2 nA at 4 sigma into 1 kOhm at fast_hot and 52.9 nA at typical, against a budget line of 50 nA. |
-| hold_level_trigger | The hold's fast mode runs after supply-up only; a trigger on the IOUT level is not built. |
-| model_hold_admittance | The model's output admittance is still a resistor in parallel with a capacitor. |
-
-The following were not done. The bias block, the ladder and the top level are not drawn, so their wiring is not extracted. Antenna rules and voltages across devices are not checked by signoff. ngspice's devices are silent in transient, so the only noise figure is the .noise one of the row noise_10k. The model's loop terms carry no mismatch.
+@VERIFICATION@

@@ -134,3 +134,11 @@ The clamps hold vc at REF plus or minus a copy of Gm2's tail through rppd (0.46 
 | 5 | pairs steering the fast current straight into Gm1's tail | fell back at typical and slow_cold in every deck |
 
 The kept sizing (1u/45u clamps, 4u/2u replicas) bounds vc at about 0.51 V with Gm1's slow current, and at 0.81 V once the fast current drives the clamps into strong inversion, about 0.1 V past Gm2's full correction. Its convergence is narrow: the pull switch's off-resistance in the recovery deck (1 TOhm against 10 GOhm) moved one deck into the fallback while the clamps were sized.
+
+## 32. Hold step on a 10 ms supply ramp with the fast mode timed from power-good
+
+With the hold's timer held at its start until power-good, the hold_step deck with the supply, VIN, IBIAS and the trim pins ramped over 10 ms still peaks past 0.45 V into 1 nF electrodes: 0.58 V at typical and 0.72 V at fast_hot (0.27 and 0.24 V at the 10 us ramp). The deck's 1 uA error stands for the driver's own, so it now follows PG, because it cannot reach IOUT while the core is steered to VREF; held on from the start of the ramp it had charged the 0.5 nF pair to 1.11 V at typical before the hold had its supply. Power-good rises where the bias and one V_SG plus V_GS have headroom, at 1.4 V of supply at fast_hot, 1.8 V at typical and 2.2 V at slow_cold, and at typical the peak comes 0.8 ms later at 2.06 V of supply, while the hold is still in its fast mode but cannot yet sink the error. A trip point nearer 3.0 V cannot come from threshold voltages alone, because with 12 uA of IBIAS at ss and -20 C the detector already trips at up to 2.7 V. The row stands in signoff/pending with this one attempt.
+
+## 33. Operating point with the power-good detector and the new hold together
+
+Each of excite_pgood, excite_steer and the clamped hold converges by gmin stepping when the other blocks are placeholders, but the three together sent some operating points back to the transient fallback. A trim run's condition point (sample 1 at typical, code 15, 3.0 V and 85 C) reproduced it in a deck with `op` alone, while the same point at code 16, or at 3.6 V, converged. With the steering replaced by a resistor, with the detector replaced by resistors, or with the gate of the hold's timer switch tied to AVSS, that point converged; it also converged with the timer switch at l = 10 um, at w = 0.5 um and l = 4 um, or with 100 kOhm of rppd in its source. Those variants were tried on that one point only, and the pull-up and hysteresis variants of the detector had each moved other decks into the fallback, so none is taken yet. The runs that fell back are listed in signoff/pending.
