@@ -18,10 +18,8 @@ op
 source benches/trim_check.ctl
 
 source benches/compliance.ctl
-meas dc iout_low find i(vforce) at=-0.5
-meas dc iout_high find i(vforce) at=0.5
 let compliance_zout_kohm = zmin_ohm / 1k
-echo "compliance: IOUT current $&iout_low A forced 0.5 V below its return, $&iout_high A 0.5 V above"
+echo "compliance: IOUT current $iout_low A forced 0.5 V below its return, $iout_high A 0.5 V above"
 echo "compliance_zout_kohm = $&compliance_zout_kohm"
 .endc
 .end

@@ -136,6 +136,19 @@ xmpto   trigger trigger_p AVDD AVDD sg13_hv_pmos w=1u l=10u    ; matched to xmpt
 xmntd   trigger trigger AVSS AVSS sg13_hv_nmos w=1u l=10u      ; sum of both clamps
 xmnto   timer trigger AVSS AVSS sg13_hv_nmos w=10u l=10u       ; ten times, beats the 6.4 nA timer charge
 
+* Keepers: each mirror input carries about 32 pA with both clamps off. A
+* diode with no current leaves its node with no conductance (about 1e-20 A
+* with vc at REF), and Newton then accepted points that broke KCL by nA at
+* the timer and vc and lost DC sweeps at slow_cold. The 64 pA in the
+* trigger diode drains 0.64 nA, a tenth of the timer's charge.
+xmpk1   kn   VBP  AVDD AVDD sg13_hv_pmos w=1u l=600u          ; 1.6 nA, as the slow tail
+xmnkd   kn   kn   AVSS AVSS sg13_hv_nmos w=10u l=2u           ; weak-inversion diode
+xmnk2   kp   kn   AVSS AVSS sg13_hv_nmos w=10u l=2u           ; 1.6 nA into the PMOS diode
+xmpkd   kp   kp   AVDD AVDD sg13_hv_pmos w=10u l=2u           ; weak-inversion diode
+xmnkp   trigger_p kn AVSS AVSS sg13_hv_nmos w=1u l=10u        ; a fiftieth, about 32 pA
+xmpkt   trigger kp AVDD AVDD sg13_hv_pmos w=1u l=10u          ; a fiftieth, about 32 pA
+
+
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
