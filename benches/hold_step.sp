@@ -41,7 +41,10 @@ ce2    t2 ret {celec}
 .control
 save v(iout) v(vref) i(vlo) v(avdd) v(xdut.pg)
 set step_before = "$curplot"
-tran 1u 100m 0 20u
+
+* At a 100 us step limit the peak moved by 0.5 % against 20 us (typical,
+* 1 nF, 10 us ramp), and the run took two thirds of the time.
+tran 1u 100m 0 100u
 strcmp step_new "$curplot" "$step_before"
 
 * largest excursion of IOUT from VREF
