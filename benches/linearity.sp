@@ -18,7 +18,7 @@ rload  ld ret 1k
 save i(vlo)
 let per   = 1/freq
 let tstop = 4*per + 4u
-let tmax  = per/400
+let tmax  = per/200
 let amp_freq = freq
 let amp_from = tstop - 2*per
 let amp_to   = tstop

@@ -6,7 +6,7 @@ load: amplitude into 20 kOhm against 1 kOhm at the middle code
 .include benches/harness.sp
 xdut   avdd 0 vin vref ibias trim4 trim3 trim2 trim1 trim0 iout cirque_excite
 .param code=16 ramp0=1 tramp=10u ttrim=10n
-.param tsettle=2m steps=50 periods=4
+.param tsettle={20/freq} steps=50 periods=4
 .csparam freq={freq} tsettle={tsettle} steps={steps} periods={periods}
 
 vsig   vin_s 0 dc {vdd/2} sin({vdd/2} 0.2 {freq})
