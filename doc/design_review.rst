@@ -1070,3 +1070,74 @@ glitch alone.
        failure 25); open-load run with the hold.
      - Project row hold_open_settled: at most 5.9e-6 mV. The hold_z bench prints the
        hold's least real part.
+
+8. Review of the bound and the hold
+===================================
+
+The review of the current bound and the hold found the hold right in the
+steady state but wrong at its edges. A power-good detector with output
+steering, and clamps with a level trigger on the hold's integrator, were
+designed and run (doc/failures.md, failures 30 to 34), but they are not in the
+driver yet: together they left the compliance sweep without an operating
+point at slow_cold, and the hold step on a 10 ms supply ramp still peaked at
+0.72 V. The driver keeps the hold of section 7.2 and gmin at 1e-11 S.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - E1
+     - A 10 ms supply ramp ends the fast mode before the supply is up:
+       1.17 V into 1 nF electrodes.
+     - serious
+     - Not built yet. A detector that rises at 1.4 V of supply at fast_hot
+       and 2.2 V at slow_cold held the output off (0.15 uA at most on ramps
+       of 10 us, 1 ms and 10 ms) but left 0.58 to 0.72 V into 1 nF on the
+       10 ms ramp (failure 32).
+     - None in CI yet; startup_hold stands in signoff/pending.
+   * - E2
+     - The integrator winds up: 36 to 40 ms back within 0.45 V after IOUT
+       was pulled to a rail for 20 ms.
+     - serious
+     - Not built yet. Clamps at the knee of Gm2 with a trigger into the
+       fast mode brought it back in 2.69 ms at worst (failure 31), but lost
+       the compliance sweep's operating point (failure 34). The lead-off
+       record was stopped after 81 min at typical without a result.
+     - None in CI yet; hold_level_trigger stands in signoff/pending.
+   * - E3
+     - The operating point is found only by the transient fallback, which
+       leaves the hold in its fast mode for a plain AC deck.
+     - serious
+     - Not built yet. The clamped hold converged in the zout, hold and
+       hold_step decks at the default gmin (failures 30 and 31), but not
+       over the compliance range.
+     - None in CI yet.
+   * - E4
+     - The bound has 12 % to its limit and no mismatch samples.
+     - minor
+     - Ten fixed-seed samples at the tightest case of each row.
+     - Project rows overrange_mismatch (fast_hot, code 0, 100 Ohm) and
+       linearity_mismatch (fast_hot, 100 kHz). Design runs of the same
+       decks (`signoff sim` at fast_hot) gave 42.4 to 44.2 uA and 0.0042
+       to 0.0154 %.
+   * - E5
+     - CI took 1795 s of `make test`.
+     - minor
+     - The load bench settles for 20 periods from its operating point in
+       place of 2 ms, the trim's amplitude runs take 100 steps a period and
+       repeat the reference on the first sample only, the linearity runs take
+       200 steps a period, and the bound's mismatch samples run the DC sweep
+       alone.
+     - CI time printed by .ci/run (README, section 7).
+   * - E6
+     - The bound costs 25 uA of supply for a circuit that acts only under a
+       fault.
+     - minor
+     - Not changed: the bound's tails are inside the drawn core, and smaller
+       ones come with the drawing of the whole macro.
+     - supply_current: 243 uA at typical in the CI run at 35da040.

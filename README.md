@@ -80,6 +80,15 @@ The table below lists every row of the specification and the project's own rows.
 | hold_step_ringing (project) | at most 0.5 | 0.0001 | 0.035 | fast_hot, 10 nF | extracted core |
 | hold_open_settled (project) | at most 10 mV | 4.4e-6 mV | 5.9e-6 mV | slow_cold | extracted core |
 
+### 3.1 Mismatch samples on the bound
+
+The two rows below hold the bound's tightest cases over ten fixed-seed mismatch samples. Their figures come from design runs of the same decks (`signoff sim` at fast_hot), not yet from a CI run.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| overrange_mismatch (project) | at most 50 µA | 44.19 µA | fast_hot, code 0, 100 Ohm |
+| linearity_mismatch (project) | at most 0.5 % | 0.0154 % | fast_hot, 100 kHz |
+
 Every row is met. What is not built or not met yet is listed in signoff/pending, which CI prints. The crossing and mismatch runs of the design review record, sections 4 and 5, were made before the current bound and the hold; only the loop at the fastest crossing was run again since (65.7 deg and 14.0 dB, `signoff sim crossing/crossing.toml loop --corner fastest_loop`). The datasheet, doc/datasheet.md, gives the typical curves, the trim procedure, the real-number model and the trim yield of the model's records; its figures still come from the CI run at commit 00264af, before the bound and the hold, except where it names the run at 35da040.
 
 ## 4. Layout
@@ -121,7 +130,9 @@ The sources are arranged as follows.
 
 ## 7. CI
 
-.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, installs Debian's Icarus Verilog if the machine has none, checks that ngspice, KLayout, signoff, iverilog and vvp are on the machine, then calls `make test`. The final CI run of 2026-12-23, at commit 35da040, was made by .ci/run in a fresh clone with an empty HOME on the 8-core machine, with shared/ beside it. It took 1583 s in all, of which `make test` took 1579 s, above the 15 minutes aimed at; the hold's 60 ms and 100 ms transients are the longest runs. pytest gave 155 passed. `signoff run signoff/cirque_excite.toml` ended `SIGNOFF PASS`, with the lock compared (PASS), and caught both of its planted faults, trim_bit_order and ladder_unit_length. `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS`, with DRC, LVS, extraction and zout_1meg_core met and its layout fault (mim_plates) caught by LVS. signoff noted that several runs reached their operating point only through ngspice's transient fallback; the AC figures of those runs were compared with converged runs of the same decks and agree (design review record, section 7). After that run only documents, the impedance curve's deck and the plot script's footnote changed.
+.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, installs Debian's Icarus Verilog if the machine has none, checks that ngspice, KLayout, signoff, iverilog and vvp are on the machine, then calls `make test`. The last CI run recorded here, of 2026-12-23 at commit 35da040, was made by .ci/run in a fresh clone with an empty HOME on the 8-core machine, with shared/ beside it. It took 1583 s, and both configurations ended `SIGNOFF PASS`.
+
+The figures of section 3 come from the CI run at 35da040, except the rows overrange_mismatch and linearity_mismatch (section 3.1). The benches have since been shortened, with the driver unchanged: the load bench settles for 20 periods from its operating point, the trim's amplitude runs take 100 steps a period and repeat the reference on the first sample only, the linearity runs take 200 steps a period, and the bound's mismatch samples run the DC sweep alone.
 
 ## 8. Current bound and hold circuit
 

@@ -117,3 +117,34 @@ With the hold and its estimated wire loads, the operating point of the zout benc
 ## 29. Core configuration's zout bench lost the hold's subcircuit
 
 Once the top level placed excite_hold, the core configuration's zout bench, which lists only excite_core and includes the other blocks itself, stopped with "unknown subckt ... excite_hold" at every corner, and the first CI run with the hold failed on zout_1meg_core. The bench now includes circuit/excite_hold.sp beside the bias block and the ladder, and that configuration takes the same gmin as the models configuration. The datasheet's impedance curve deck, which ran its AC sweep with no operating point before it, fell back to a transient operating point at fast_hot and drew the hold in its fast mode (1.06 MOhm at 10 kHz); it now takes an operating point first, as the zout bench does, and reads 30,771 kOhm there.
+
+## 30. Transient fallback at ngspice's default gmin
+
+Failures 30 to 34 come from the work on a power-good start-up and an integrator that cannot wind up, which is not in the driver yet: the configurations keep gmin at 1e-11 S and the hold of failure 26.
+
+With gmin back at ngspice's default of 1e-12 S, the zout deck's `ac`, which takes its own operating point, failed gmin and source stepping at typical and fast_hot and ran about a transient start with the hold's timer discharged: 1062 kOhm at 10 kHz at typical, the fast mode's figure. The hold with its timer removed still fell back at typical, while a 5 MOhm loss across the integrator converged by dynamic gmin stepping at both corners, so the lossless nanoampere loop was the cause. The hold bench, which starts from its operating point, also fell back because the tissue node between the two electrodes had no DC path. Clamps on the integrator node (failure 31) and an initial condition on that tissue node in the hold and hold_step decks let every deck converge by gmin or source stepping.
+
+## 31. Anti-windup clamps on the hold's integrator
+
+The clamps hold vc at REF plus or minus a copy of Gm2's tail through rppd (0.46 V at fast_hot, 0.50 V at typical and 0.55 V at slow_cold), the knee of Gm2's curve, where the correction is 1.6 uA of its 1.8 uA. Their current, mirrored ten times, drains the fast-mode timer, which is the level trigger. Four other sizings and structures were tried on the way:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 2 | wider clamps (2u/9u) with 40u/2u replicas, to bound vc at 0.66 V in the fast mode | recovery 2.36 ms into 10 nF, but 4 of 9 decks fell back to the transient operating point |
+| 3 | 10u replicas, 1u/18u clamps | the recovery deck pulled to AVDD fell back at typical |
+| 4 | trigger read through NMOS pairs at the clamp levels, draining the timer | 12 recovery cases met (2.84 ms worst), but the AVSS-pull decks fell back at typical; with the timer drain cut they converged, so the stiff timer node was the cause |
+| 5 | pairs steering the fast current straight into Gm1's tail | fell back at typical and slow_cold in every deck |
+
+The kept sizing (1u/45u clamps, 4u/2u replicas) bounds vc at about 0.51 V with Gm1's slow current, and at 0.81 V once the fast current drives the clamps into strong inversion, about 0.1 V past Gm2's full correction. Its convergence is narrow: the pull switch's off-resistance in the recovery deck (1 TOhm against 10 GOhm) moved one deck into the fallback while the clamps were sized.
+
+## 32. Hold step on a 10 ms supply ramp with the fast mode timed from power-good
+
+With the hold's timer held at its start until power-good, the hold_step deck with the supply, VIN, IBIAS and the trim pins ramped over 10 ms still peaks past 0.45 V into 1 nF electrodes: 0.58 V at typical and 0.72 V at fast_hot (0.27 and 0.24 V at the 10 us ramp). The deck's 1 uA error stands for the driver's own, so it now follows PG, because it cannot reach IOUT while the core is steered to VREF; held on from the start of the ramp it had charged the 0.5 nF pair to 1.11 V at typical before the hold had its supply. Power-good rises where the bias and one V_SG plus V_GS have headroom, at 1.4 V of supply at fast_hot, 1.8 V at typical and 2.2 V at slow_cold, and at typical the peak comes 0.8 ms later at 2.06 V of supply, while the hold is still in its fast mode but cannot yet sink the error. A trip point nearer 3.0 V cannot come from threshold voltages alone, because with 12 uA of IBIAS at ss and -20 C the detector already trips at up to 2.7 V. One attempt is recorded.
+
+## 33. Operating point with the power-good detector and the new hold together
+
+Each of excite_pgood, excite_steer and the clamped hold converges by gmin stepping when the other blocks are placeholders, but the three together sent some operating points back to the transient fallback. A trim run's condition point (sample 1 at typical, code 15, 3.0 V and 85 C) reproduced it in a deck with `op` alone, while the same point at code 16, or at 3.6 V, converged. With the steering replaced by a resistor, with the detector replaced by resistors, or with the gate of the hold's timer switch tied to AVSS, that point converged; it also converged with the timer switch at l = 10 um, at w = 0.5 um and l = 4 um, or with 100 kOhm of rppd in its source. Those variants were tried on that one point only, and the pull-up and hysteresis variants of the detector had each moved other decks into the fallback, so none is taken yet.
+
+## 34. Compliance sweep with the clamped hold
+
+With the clamped hold of failure 31, the compliance deck's DC sweep of V(IOUT) over VREF +- 0.5 V at slow_cold, code 31 and VIN at VREF + 0.2 V fell back to the transient operating point at four points and stopped at one with "timestep too small" in the CI run of that design; with the power-good detector and the steering replaced by resistors, the same deck fell back at four points and read -46 kOhm. Forcing IOUT 0.5 V from VREF drives 2.3 uA through the 220 kOhm resistor, more than Gm2's 1.8 uA, so vc sits on a clamp and the clamp's current holds the timer low; Newton does not find that state from a neighbouring point. The CI run of that design also failed hold_step_excursion at 0.72 V (failure 32) and took 2730 s. The driver therefore keeps the hold of failure 26 and gmin at 1e-11 S until the clamped hold converges over the compliance range.
