@@ -122,7 +122,7 @@ Once the top level placed excite_hold, the core configuration's zout bench, whic
 
 Failures 30 to 34 come from the work on a power-good start-up and an integrator that cannot wind up, which is not in the driver yet: the configurations keep gmin at 1e-11 S and the hold of failure 26.
 
-With gmin back at ngspice's default of 1e-12 S, the zout deck's `ac`, which takes its own operating point, failed gmin and source stepping at typical and fast_hot and ran about a transient start with the hold's timer discharged: 1062 kOhm at 10 kHz at typical, the fast mode's figure. The hold with its timer removed still fell back at typical, while a 5 MOhm loss across the integrator converged by dynamic gmin stepping at both corners, so the lossless nanoampere loop was the cause. The hold bench, which starts from its operating point, also fell back because the tissue node between the two electrodes had no DC path. Clamps on the integrator node (failure 31) and an initial condition on that tissue node in the hold and hold_step decks let every deck converge by gmin or source stepping.
+With gmin back at ngspice's default of 1e-12 S, the zout deck's `ac`, which takes its own operating point, failed gmin and source stepping at typical and fast_hot and ran about a transient start with the hold's timer discharged: 1062 kOhm at 10 kHz at typical, the fast mode's figure. The hold with its timer removed still fell back at typical, while a 5 MOhm loss across the integrator converged by dynamic gmin stepping at both corners, so the lossless nanoampere loop was the cause. A hold deck that started from its operating point also fell back because the tissue node between the two electrodes had no DC path. Clamps on the integrator node (failure 31) and an initial condition on that tissue node in the hold and hold_step decks let the zout, hold, hold_step, hold_open and recovery decks converge by gmin or source stepping, but not the compliance sweep (failure 34).
 
 ## 31. Anti-windup clamps on the hold's integrator
 
