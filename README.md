@@ -82,12 +82,12 @@ The table below lists every row of the specification and the project's own rows.
 
 ### 3.1 Mismatch samples on the bound
 
-The two rows below hold the bound's tightest cases over ten fixed-seed mismatch samples. Their figures come from design runs of the same decks (`signoff sim` at fast_hot), not yet from a CI run.
+The two rows below hold the bound's tightest cases over ten fixed-seed mismatch samples. Their figures come from `signoff run signoff/cirque_excite.toml` in the CI run at commit 2830f87 (.ci/run in a fresh clone with an empty HOME), whose spec check met all 33 rows in 1506 s.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| overrange_mismatch (project) | at most 50 µA | 44.19 µA | fast_hot, code 0, 100 Ohm |
-| linearity_mismatch (project) | at most 0.5 % | 0.0154 % | fast_hot, 100 kHz |
+| overrange_mismatch (project) | at most 50 µA | 44.00 µA | fast_hot, code 0, 100 Ohm |
+| linearity_mismatch (project) | at most 0.5 % | 0.0104 % | fast_hot, 100 kHz |
 
 Every row is met. What is not built or not met yet is listed in signoff/pending, which CI prints. The crossing and mismatch runs of the design review record, sections 4 and 5, were made before the current bound and the hold; only the loop at the fastest crossing was run again since (65.7 deg and 14.0 dB, `signoff sim crossing/crossing.toml loop --corner fastest_loop`). The datasheet, doc/datasheet.md, gives the typical curves, the trim procedure, the real-number model and the trim yield of the model's records; its figures still come from the CI run at commit 00264af, before the bound and the hold, except where it names the run at 35da040.
 
