@@ -130,7 +130,7 @@ The sources are arranged as follows.
 
 ## 7. CI
 
-.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, installs Debian's Icarus Verilog if the machine has none, checks that ngspice, KLayout, signoff, iverilog and vvp are on the machine, then calls `make test`. The last CI run recorded here, of 2026-12-23 at commit 35da040, was made by .ci/run in a fresh clone with an empty HOME on the 8-core machine, with shared/ beside it. It took 1583 s, and both configurations ended `SIGNOFF PASS`.
+.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, installs Debian's Icarus Verilog if the machine has none, checks that ngspice, KLayout, signoff, iverilog and vvp are on the machine, then calls `make test`. The final CI run of 2026-12-23, at commit 2830f87, was made by .ci/run in a fresh clone with an empty HOME on the 8-core machine, with shared/ beside it. `make test` took 1715 s, against 1579 s for the run at 35da040 on a quieter machine. pytest gave 155 passed, and both configurations ended `SIGNOFF PASS` with their planted faults caught. signoff noted that several benches reached their operating point only through ngspice's transient fallback, among them noise, overrange, linearity and hold_step. Only documents changed after that run.
 
 The figures of section 3 come from the CI run at 35da040, except the rows overrange_mismatch and linearity_mismatch (section 3.1). The benches have since been shortened, with the driver unchanged: the load bench settles for 20 periods from its operating point, the trim's amplitude runs take 100 steps a period and repeat the reference on the first sample only, the linearity runs take 200 steps a period, and the bound's mismatch samples run the DC sweep alone.
 
