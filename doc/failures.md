@@ -120,7 +120,9 @@ Once the top level placed excite_hold, the core configuration's zout bench, whic
 
 ## 30. Transient fallback at ngspice's default gmin
 
-With gmin back at ngspice's default of 1e-12 S, the zout deck's `ac`, which takes its own operating point, failed gmin and source stepping at typical and fast_hot and ran about a transient start with the hold's timer discharged: 1062 kOhm at 10 kHz at typical, the fast mode's figure. The hold with its timer removed still fell back at typical, while a 5 MOhm loss across the integrator converged by dynamic gmin stepping at both corners, so the lossless nanoampere loop was the cause. The hold bench, which starts from its operating point, also fell back because the tissue node between the two electrodes had no DC path. Clamps on the integrator node (failure 31) and an initial condition on that tissue node in the hold and hold_step decks let every deck converge by gmin or source stepping.
+Failures 30 to 34 come from the work on a power-good start-up and an integrator that cannot wind up, which is not in the driver yet: the configurations keep gmin at 1e-11 S and the hold of failure 26.
+
+With gmin back at ngspice's default of 1e-12 S, the zout deck's `ac`, which takes its own operating point, failed gmin and source stepping at typical and fast_hot and ran about a transient start with the hold's timer discharged: 1062 kOhm at 10 kHz at typical, the fast mode's figure. The hold with its timer removed still fell back at typical, while a 5 MOhm loss across the integrator converged by dynamic gmin stepping at both corners, so the lossless nanoampere loop was the cause. A hold deck that started from its operating point also fell back because the tissue node between the two electrodes had no DC path. Clamps on the integrator node (failure 31) and an initial condition on that tissue node in the hold and hold_step decks let the zout, hold, hold_step, hold_open and recovery decks converge by gmin or source stepping, but not the compliance sweep (failure 34).
 
 ## 31. Anti-windup clamps on the hold's integrator
 
@@ -137,8 +139,12 @@ The kept sizing (1u/45u clamps, 4u/2u replicas) bounds vc at about 0.51 V with G
 
 ## 32. Hold step on a 10 ms supply ramp with the fast mode timed from power-good
 
-With the hold's timer held at its start until power-good, the hold_step deck with the supply, VIN, IBIAS and the trim pins ramped over 10 ms still peaks past 0.45 V into 1 nF electrodes: 0.58 V at typical and 0.72 V at fast_hot (0.27 and 0.24 V at the 10 us ramp). The deck's 1 uA error stands for the driver's own, so it now follows PG, because it cannot reach IOUT while the core is steered to VREF; held on from the start of the ramp it had charged the 0.5 nF pair to 1.11 V at typical before the hold had its supply. Power-good rises where the bias and one V_SG plus V_GS have headroom, at 1.4 V of supply at fast_hot, 1.8 V at typical and 2.2 V at slow_cold, and at typical the peak comes 0.8 ms later at 2.06 V of supply, while the hold is still in its fast mode but cannot yet sink the error. A trip point nearer 3.0 V cannot come from threshold voltages alone, because with 12 uA of IBIAS at ss and -20 C the detector already trips at up to 2.7 V. The row stands in signoff/pending with this one attempt.
+With the hold's timer held at its start until power-good, the hold_step deck with the supply, VIN, IBIAS and the trim pins ramped over 10 ms still peaks past 0.45 V into 1 nF electrodes: 0.58 V at typical and 0.72 V at fast_hot (0.27 and 0.24 V at the 10 us ramp). The deck's 1 uA error stands for the driver's own, so it now follows PG, because it cannot reach IOUT while the core is steered to VREF; held on from the start of the ramp it had charged the 0.5 nF pair to 1.11 V at typical before the hold had its supply. Power-good rises where the bias and one V_SG plus V_GS have headroom, at 1.4 V of supply at fast_hot, 1.8 V at typical and 2.2 V at slow_cold, and at typical the peak comes 0.8 ms later at 2.06 V of supply, while the hold is still in its fast mode but cannot yet sink the error. A trip point nearer 3.0 V cannot come from threshold voltages alone, because with 12 uA of IBIAS at ss and -20 C the detector already trips at up to 2.7 V. One attempt is recorded.
 
 ## 33. Operating point with the power-good detector and the new hold together
 
-Each of excite_pgood, excite_steer and the clamped hold converges by gmin stepping when the other blocks are placeholders, but the three together sent some operating points back to the transient fallback. A trim run's condition point (sample 1 at typical, code 15, 3.0 V and 85 C) reproduced it in a deck with `op` alone, while the same point at code 16, or at 3.6 V, converged. With the steering replaced by a resistor, with the detector replaced by resistors, or with the gate of the hold's timer switch tied to AVSS, that point converged; it also converged with the timer switch at l = 10 um, at w = 0.5 um and l = 4 um, or with 100 kOhm of rppd in its source. Those variants were tried on that one point only, and the pull-up and hysteresis variants of the detector had each moved other decks into the fallback, so none is taken yet. The runs that fell back are listed in signoff/pending.
+Each of excite_pgood, excite_steer and the clamped hold converges by gmin stepping when the other blocks are placeholders, but the three together sent some operating points back to the transient fallback. A trim run's condition point (sample 1 at typical, code 15, 3.0 V and 85 C) reproduced it in a deck with `op` alone, while the same point at code 16, or at 3.6 V, converged. With the steering replaced by a resistor, with the detector replaced by resistors, or with the gate of the hold's timer switch tied to AVSS, that point converged; it also converged with the timer switch at l = 10 um, at w = 0.5 um and l = 4 um, or with 100 kOhm of rppd in its source. Those variants were tried on that one point only, and the pull-up and hysteresis variants of the detector had each moved other decks into the fallback, so none is taken yet.
+
+## 34. Compliance sweep with the clamped hold
+
+With the clamped hold of failure 31, the compliance deck's DC sweep of V(IOUT) over VREF +- 0.5 V at slow_cold, code 31 and VIN at VREF + 0.2 V fell back to the transient operating point at four points and stopped at one with "timestep too small" in the CI run of that design; with the power-good detector and the steering replaced by resistors, the same deck fell back at four points and read -46 kOhm. Forcing IOUT 0.5 V from VREF drives 2.3 uA through the 220 kOhm resistor, more than Gm2's 1.8 uA, so vc sits on a clamp and the clamp's current holds the timer low; Newton does not find that state from a neighbouring point. The CI run of that design also failed hold_step_excursion at 0.72 V (failure 32) and took 2730 s. The driver therefore keeps the hold of failure 26 and gmin at 1e-11 S until the clamped hold converges over the compliance range.
