@@ -124,29 +124,40 @@ xmnrl   lower_gate lower_gate lower AVSS sg13_hv_nmos w=4u l=2u  ; 90 nA, weak i
 
 * Each clamp is a ninetieth of its replica, so it carries about 1 nA with vc at
 * its level and a thousandth of that 0.2 V inside it. The two currents are
-* summed in trigger and drain the timer ten times over, so Gm1's slow current
-* alone in a clamp outruns the 6.4 nA charge. The fast mode then pushes Gm1's
-* fast current into the clamp, which holds it on until vc leaves, and fades as
-* the timer recharges. With the fast current the clamps work in strong
-* inversion and vc stands about 0.8 V from REF.
+* summed in trigger and drain the timer a hundred times over, so about 50 pA
+* in a clamp outruns the 6.4 nA charge. The fast mode then pushes Gm1's fast
+* current into the clamp, which holds it on until vc leaves, and fades as the
+* timer recharges. With the fast current the clamps work in strong inversion
+* and vc stands about 0.8 V from REF.
+*
+* The trigger takes a hundred and not ten times the clamp current because Gm1
+* must carry the clamp current at the trip. At ten times, port stood 20 mV
+* from REF when the fast mode set in and then stepped back, and IOUT's DC
+* impedance fell from 151 to 94 kOhm over that step at fast_hot (compliance
+* deck). At a hundred times it stays at 143 kOhm or more.
 xmpcv   trigger upper_gate vc AVDD sg13_hv_pmos w=1u l=45u      ; vc above REF + V_clamp
 xmncv   trigger_p lower_gate vc AVSS sg13_hv_nmos w=1u l=45u    ; vc below REF - V_clamp
 xmptd   trigger_p trigger_p AVDD AVDD sg13_hv_pmos w=1u l=10u  ; folds the lower clamp's current
 xmpto   trigger trigger_p AVDD AVDD sg13_hv_pmos w=1u l=10u    ; matched to xmptd
-xmntd   trigger trigger AVSS AVSS sg13_hv_nmos w=1u l=10u      ; sum of both clamps
-xmnto   timer trigger AVSS AVSS sg13_hv_nmos w=10u l=10u       ; ten times, beats the 6.4 nA timer charge
+xmntd   trigger trigger AVSS AVSS sg13_hv_nmos w=0.5u l=50u    ; sum of both clamps, small gate for the pA trip
+xmnto   tlim  trigger AVSS AVSS sg13_hv_nmos w=2u l=2u         ; a hundred times, beats the 6.4 nA timer charge
 
-* Keepers: each mirror input carries about 32 pA with both clamps off. A
-* diode with no current leaves its node with no conductance (about 1e-20 A
-* with vc at REF), and Newton then accepted points that broke KCL by nA at
-* the timer and vc and lost DC sweeps at slow_cold. The 64 pA in the
-* trigger diode drains 0.64 nA, a tenth of the timer's charge.
+* A hundred times the fast-mode clamp current pulled the timer down at
+* about 1 V/us, and the recovery deck at slow_cold stopped there (timestep
+* too small), so the drain is held to about 0.45 uA.
+xmnlim  timer nbias tlim AVSS sg13_hv_nmos w=1u l=16u          ; half of xmnnb
+
+* Keepers: each mirror input carries about 6 pA with both clamps off. A diode
+* with no current leaves its node with no conductance (about 1e-20 A with vc
+* at REF), and Newton then accepted points that broke KCL by nA at the timer
+* and vc and lost DC sweeps at slow_cold. The 13 pA in the trigger diode
+* drains 1.3 nA, a fifth of the timer's charge.
 xmpk1   kn   VBP  AVDD AVDD sg13_hv_pmos w=1u l=600u          ; 1.6 nA, as the slow tail
 xmnkd   kn   kn   AVSS AVSS sg13_hv_nmos w=10u l=2u           ; weak-inversion diode
 xmnk2   kp   kn   AVSS AVSS sg13_hv_nmos w=10u l=2u           ; 1.6 nA into the PMOS diode
 xmpkd   kp   kp   AVDD AVDD sg13_hv_pmos w=10u l=2u           ; weak-inversion diode
-xmnkp   trigger_p kn AVSS AVSS sg13_hv_nmos w=1u l=10u        ; a fiftieth, about 32 pA
-xmpkt   trigger kp AVDD AVDD sg13_hv_pmos w=1u l=10u          ; a fiftieth, about 32 pA
+xmnkp   trigger_p kn AVSS AVSS sg13_hv_nmos w=1u l=50u        ; a 250th, about 6 pA
+xmpkt   trigger kp AVDD AVDD sg13_hv_pmos w=1u l=50u          ; a 250th, about 6 pA
 
 
 * ----------------------------------------------------------------------------

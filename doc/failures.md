@@ -120,7 +120,7 @@ Once the top level placed excite_hold, the core configuration's zout bench, whic
 
 ## 30. Transient fallback at ngspice's default gmin
 
-Failures 30 to 34 come from the work on a power-good start-up and an integrator that cannot wind up, which is not in the driver yet: the configurations keep gmin at 1e-11 S and the hold of failure 26.
+Failures 30 to 39 come from the work on a power-good start-up and an integrator that cannot wind up. Failures 30 to 34 were recorded before that work went into the driver, which it did with the mends of failures 35 to 37.
 
 With gmin back at ngspice's default of 1e-12 S, the zout deck's `ac`, which takes its own operating point, failed gmin and source stepping at typical and fast_hot and ran about a transient start with the hold's timer discharged: 1062 kOhm at 10 kHz at typical, the fast mode's figure. The hold with its timer removed still fell back at typical, while a 5 MOhm loss across the integrator converged by dynamic gmin stepping at both corners, so the lossless nanoampere loop was the cause. A hold deck that started from its operating point also fell back because the tissue node between the two electrodes had no DC path. Clamps on the integrator node (failure 31) and an initial condition on that tissue node in the hold and hold_step decks let the zout, hold, hold_step, hold_open and recovery decks converge by gmin or source stepping, but not the compliance sweep (failure 34).
 
@@ -147,4 +147,32 @@ Each of excite_pgood, excite_steer and the clamped hold converges by gmin steppi
 
 ## 34. Compliance sweep with the clamped hold
 
-With the clamped hold of failure 31, the compliance deck's DC sweep of V(IOUT) over VREF +- 0.5 V at slow_cold, code 31 and VIN at VREF + 0.2 V fell back to the transient operating point at four points and stopped at one with "timestep too small" in the CI run of that design; with the power-good detector and the steering replaced by resistors, the same deck fell back at four points and read -46 kOhm. Forcing IOUT 0.5 V from VREF drives 2.3 uA through the 220 kOhm resistor, more than Gm2's 1.8 uA, so vc sits on a clamp and the clamp's current holds the timer low; Newton does not find that state from a neighbouring point. The CI run of that design also failed hold_step_excursion at 0.72 V (failure 32) and took 2730 s. The driver therefore keeps the hold of failure 26 and gmin at 1e-11 S until the clamped hold converges over the compliance range.
+With the clamped hold of failure 31, the compliance deck's DC sweep of V(IOUT) over VREF +- 0.5 V at slow_cold, code 31 and VIN at VREF + 0.2 V fell back to the transient operating point at four points and stopped at one with "timestep too small" in the CI run of that design; with the power-good detector and the steering replaced by resistors, the same deck fell back at four points and read -46 kOhm. Forcing IOUT 0.5 V from VREF drives 2.3 uA through the 220 kOhm resistor, more than Gm2's 1.8 uA, so vc sits on a clamp and the clamp's current holds the timer low; Newton does not find that state from a neighbouring point. The CI run of that design also failed hold_step_excursion at 0.72 V (failure 32) and took 2730 s. The driver kept the hold of failure 26 and gmin at 1e-11 S until failures 35 to 37 were mended.
+
+## 35. Trigger mirrors with no current
+
+A deck with the bias block and the clamped hold alone, IOUT forced by a source and swept from VREF outwards in 5 mV steps at slow_cold, fell back to the transient operating point at eight points. At one point, 0.2 V above VREF, ngspice accepted a solution with the timer at 8 mV and vc 23 mV from REF, while the device currents showed 6.5 nA into the timer from its source and 50 nA into vc from Gm1, with nothing to take either. With both clamps off, the two diodes of the level trigger's mirrors carried about 1e-20 A, so their nodes had no conductance. Ideal resistors of 300 MOhm and 1 GOhm from vc to REF, or the timer drain removed, left the sweep failing. Ideal sources of 20 pA into the two diode nodes let it converge with no fallback. The hold now has keepers of about 32 pA, copied at a fiftieth from a 1.6 nA weak-inversion diode, and the same sweep converges at all three corners.
+
+## 36. Hold timer reset part way through gmin stepping
+
+With the keepers in place, the compliance deck at slow_cold, code 31, VIN at VREF + 0.2 V still failed its first operating point (dynamic gmin, true gmin and source stepping) with the detector and the steering both in place. It converged by dynamic gmin stepping with either block replaced by resistors, with the detector's hysteresis switch removed, with the hold's timer switch removed, or with an ideal 1 GOhm or 100 MOhm resistor from the timer to AVDD. These variants point at the timer: the detector's node good had a 50 nA pull-up, which wakes late in gmin stepping, so PGB can stand high part of the way and reset the timer, and the timer's 6.4 nA charge gives Newton no conductance to bring it back to AVDD. The node voltages along the stepping were not printed. The pull-up of good is now about 1 uA, which flows only before power-good, and that operating point converges in 16 s.
+
+## 37. Compliance sweep from one end of the range
+
+The compliance deck swept IOUT from VREF - 0.56 V upwards, so its first point was a new operating point with vc on a clamp and the timer drained. With the mends of failures 35 and 36 it still fell back there at slow_cold and read -14.8 kOhm. The sweep now runs in two halves, each from the operating point at VREF outwards, and reads 231.5 to 247.6 kOhm at slow_cold with no fallback, in 68 s for the four runs (245 to 480 s each before). The known-answer test of the measurement passes at both ends of the window.
+
+## 38. Bounded leak on the integrator
+
+A pair of PMOS devices in series from vc to REF, gated from a diode whose source is at REF, would leak at most about 32 pA either way. It let four decks that fell back converge (the overrange deck at typical, code 31, 100 Ohm, and three trim points at 3.0 V), and an ideal 100 GOhm resistor in its place was enough for the overrange deck. Over 167 operating points taken from the CI run's decks, however, it moved ten trim points that had converged without it into the fallback, among them references at 27 C and 3.3 V, so it is not used.
+
+## 39. Hold step on the 10 ms ramp, attempts 2 and 3
+
+Attempt 1 is failure 32. At fast_hot the hold's supply headroom limits it more than IBIAS does: 0.4 ms after power-good, at 1.53 V of supply, the sinking tail of Gm2 has 47 mV across it and sinks 0.55 uA, under 1 uA until about 1.65 V. At typical the IBIAS-proportional bound, about 1 uA just after power-good, and the integrator's ramp limit it. The figures below are peaks into 1 nF electrodes on the 10 ms ramp.
+
+| Attempt | Change | fast_hot | typical | slow_cold | Result |
+|---|---|---|---|---|---|
+| 2 | fast source of the hold 1u/6.5u in place of 1u/20u, about 90 times the slow tail | 0.716 V | 0.464 V | not run | missed |
+| 3 | attempt 2, and a detector whose pull-up copies the hold's sinking path (both Gm2 tails, the degeneration and the input device gated from REF), with sinks ratioed to a copy of that tail | 0.318 V | 0.243 V | 0.319 V | met, but two 10 ms power-up runs (typical and slow_cold) stopped at the trip with "timestep too small" |
+
+Attempt 3 trips at 1.78 to 1.81 V of supply at fast_hot, 2.14 V at typical and 2.52 V at slow_cold, and at 2.84 V at slow_cold with 12 uA of IBIAS held, 0.16 V under the lowest supply. powerup_current was 0.14 to 0.16 uA on the 10 us ramp and about 0.004 uA on the 1 ms ramp. Larger drop resistors in the detector of attempt 1 were tried on the way (1.5 times: trips at 1.69, 2.23 and 2.95 V; twice: no trip at slow_cold), as were other sink ratios of attempt 3 (0.725 of the tail trips at 1.53 V at fast_hot, 0.925 never at typical). Doubling the sense device's degeneration let the typical 10 ms power-up run through (PG at 2.17 V), but it was not run at the other corners nor on the other benches, so attempt 3 is not in the driver and the row stands in signoff/pending with these three attempts.
+
