@@ -155,7 +155,7 @@ A deck with the bias block and the clamped hold alone, IOUT forced by a source a
 
 ## 36. Hold timer reset part way through gmin stepping
 
-With the keepers in place, the compliance deck at slow_cold, code 31, VIN at VREF + 0.2 V still failed its first operating point (dynamic gmin, true gmin and source stepping) with the detector and the steering both in place. It converged by dynamic gmin stepping with either block replaced by resistors, with the detector's hysteresis switch removed, with the hold's timer switch removed, or with an ideal 1 GOhm or 100 MOhm resistor from the timer to AVDD. These variants point at the timer: the detector's node good had a 50 nA pull-up, which wakes late in gmin stepping, so PGB can stand high part of the way and reset the timer, and the timer's 6.4 nA charge gives Newton no conductance to bring it back to AVDD. The node voltages along the stepping were not printed. The pull-up of good is now about 1 uA, which flows only before power-good, and that operating point converges in 16 s.
+With the keepers in place, the compliance deck at slow_cold, code 31, VIN at VREF + 0.2 V still failed its first operating point (dynamic gmin, true gmin and source stepping) with the detector and the steering both in place. It converged by dynamic gmin stepping with either block replaced by resistors, with the detector's hysteresis switch removed, with the hold's timer switch removed, or with an ideal 1 GOhm or 100 MOhm resistor from the timer to AVDD. These variants point at the timer: the detector's node good had a 50 nA pull-up, which wakes late in gmin stepping, so PGB can stand high part of the way and reset the timer, and the timer's 6.4 nA charge gives Newton no conductance to bring it back to AVDD. The node voltages along the stepping were not printed. That current flows only before power-good, so it can be raised. At about 1 uA that operating point converged in 16 s, and so did the compliance decks at fast_hot, but three of the four 10 ms power-up runs and the typical 1 ms run then stopped at the trip (timestep too small, at node vref), also with 0.3 pF on good. At 400 and 500 nA the power-up runs went through and the compliance decks at fast_hot fell back. The pull-up is 200 nA: the power-up runs go through and the slow_cold operating point converges, while two compliance decks at fast_hot still take the transient fallback (signoff/pending).
 
 ## 37. Compliance sweep from one end of the range
 
