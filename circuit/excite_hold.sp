@@ -55,7 +55,14 @@ xmpt1   tail1 VBP  AVDD AVDD sg13_hv_pmos w=1u l=600u         ; 1/3000 of a unit
 * the current) stopped the transient at the switch-over (timestep too small).
 * At 1.6 nA the operating point failed at fast_hot and the AC benches ran
 * about a transient start with the hold still fast, hence 6.4 nA into 6 pF.
+* The long source alone gives the timer node almost no conductance below
+* AVDD, and the zout deck's plain `ac` fell back to the transient start with
+* the timer at AVSS once PGB had reset it during gmin stepping. A short
+* device beside it, copied from the keepers' diode, adds about 1 nA and the
+* drain conductance that Newton needs. As the only source (10u/0.5u) it
+* charged the timer in under 1 ms at slow_cold and the recovery deck rang.
 xmptm   timer VBP  AVDD AVDD sg13_hv_pmos w=1u l=150u         ; 6.4 nA into 6 pF
+xmptk   timer kp   AVDD AVDD sg13_hv_pmos w=1u l=0.5u         ; conductance for Newton, about 1 nA
 xctm    timer AVSS cap_cmim w=63u l=63u                        ; 6 pF, starts discharged at supply-up
 xmtr    timer PGB  AVSS AVSS sg13_hv_nmos w=1u l=1u           ; holds the timer at its start until power-good
 xmpf1   fast1 VBP  AVDD AVDD sg13_hv_pmos w=1u l=20u          ; about 30 times xmpt1, so L falls thirtyfold
@@ -143,9 +150,10 @@ xmntd   trigger trigger AVSS AVSS sg13_hv_nmos w=0.5u l=50u    ; sum of both cla
 xmnto   tlim  trigger AVSS AVSS sg13_hv_nmos w=2u l=2u         ; a hundred times, beats the 6.4 nA timer charge
 
 * A hundred times the fast-mode clamp current pulled the timer down at
-* about 1 V/us, and the recovery deck at slow_cold stopped there (timestep
-* too small), so the drain is held to about 0.45 uA.
-xmnlim  timer nbias tlim AVSS sg13_hv_nmos w=1u l=16u          ; half of xmnnb
+* about 1 V/us, and recovery decks stopped at the trigger (timestep too
+* small), so the drain is held to about 90 nA. At 0.45 uA one deck at
+* fast_hot still stopped.
+xmnlim  timer nbias tlim AVSS sg13_hv_nmos w=1u l=80u          ; a tenth of xmnnb
 
 * Keepers: each mirror input carries about 6 pA with both clamps off. A diode
 * with no current leaves its node with no conductance (about 1e-20 A with vc

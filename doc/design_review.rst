@@ -1103,9 +1103,13 @@ Two subthreshold clamps bound the integrator node vc at REF plus or minus a
 copy of Gm2's tail through rppd (0.46 V at fast_hot, 0.50 V at typical, 0.55 V
 at slow_cold), the knee of Gm2's curve, where the correction is 1.6 uA of its
 1.8 uA. Their gates come from diode-connected replicas at the clamp levels.
-The clamps' current, mirrored ten times, drains the timer, so the fast mode
-runs while vc sits on a clamp and fades out about 2 ms after vc leaves it,
-with the capacitor untouched. The trigger is taken on vc, which carries only
+The clamps' current, mirrored a hundred times with the drain held to about
+90 nA, drains the timer, so the fast mode runs once about 50 pA flows in a
+clamp and fades out about 2 ms after vc leaves it, with the capacitor
+untouched. Keepers of about 6 pA hold the mirrors' diodes in conduction, and
+a short device beside the timer's source gives the timer node a drain
+conductance, so that Newton finds the operating point with the timer at AVDD
+(doc/failures.md, failures 35 to 41). The trigger is taken on vc, which carries only
 the DC state, so the 0.4 V sine into 20 kOhm cannot trip it. In the fast mode
 the clamps run in strong inversion and vc stands at about 0.81 V from REF,
 about 0.1 V past Gm2's full correction.

@@ -151,11 +151,11 @@ With the clamped hold of failure 31, the compliance deck's DC sweep of V(IOUT) o
 
 ## 35. Trigger mirrors with no current
 
-A deck with the bias block and the clamped hold alone, IOUT forced by a source and swept from VREF outwards in 5 mV steps at slow_cold, fell back to the transient operating point at eight points. At one point, 0.2 V above VREF, ngspice accepted a solution with the timer at 8 mV and vc 23 mV from REF, while the device currents showed 6.5 nA into the timer from its source and 50 nA into vc from Gm1, with nothing to take either. With both clamps off, the two diodes of the level trigger's mirrors carried about 1e-20 A, so their nodes had no conductance. Ideal resistors of 300 MOhm and 1 GOhm from vc to REF, or the timer drain removed, left the sweep failing. Ideal sources of 20 pA into the two diode nodes let it converge with no fallback. The hold now has keepers of about 32 pA, copied at a fiftieth from a 1.6 nA weak-inversion diode, and the same sweep converges at all three corners.
+A deck with the bias block and the clamped hold alone, IOUT forced by a source and swept from VREF outwards in 5 mV steps at slow_cold, fell back to the transient operating point at eight points. At one point, 0.2 V above VREF, ngspice accepted a solution with the timer at 8 mV and vc 23 mV from REF, while the device currents showed 6.5 nA into the timer from its source and 50 nA into vc from Gm1, with nothing to take either. With both clamps off, the two diodes of the level trigger's mirrors carried about 1e-20 A, so their nodes had no conductance. Ideal resistors of 300 MOhm and 1 GOhm from vc to REF, or the timer drain removed, left the sweep failing. Ideal sources of 20 pA into the two diode nodes let it converge with no fallback. The hold now has keepers, copied from a 1.6 nA weak-inversion diode (32 pA at first, 6 pA since failure 41), and the same sweep converges at all three corners with either.
 
 ## 36. Hold timer reset part way through gmin stepping
 
-With the keepers in place, the compliance deck at slow_cold, code 31, VIN at VREF + 0.2 V still failed its first operating point (dynamic gmin, true gmin and source stepping) with the detector and the steering both in place. It converged by dynamic gmin stepping with either block replaced by resistors, with the detector's hysteresis switch removed, with the hold's timer switch removed, or with an ideal 1 GOhm or 100 MOhm resistor from the timer to AVDD. These variants point at the timer: the detector's node good had a 50 nA pull-up, which wakes late in gmin stepping, so PGB can stand high part of the way and reset the timer, and the timer's 6.4 nA charge gives Newton no conductance to bring it back to AVDD. The node voltages along the stepping were not printed. That current flows only before power-good, so it can be raised. At about 1 uA that operating point converged in 16 s, and so did the compliance decks at fast_hot, but three of the four 10 ms power-up runs and the typical 1 ms run then stopped at the trip (timestep too small, at node vref), also with 0.3 pF on good. At 400 and 500 nA the power-up runs went through and the compliance decks at fast_hot fell back. The pull-up is 200 nA: the power-up runs go through and the slow_cold operating point converges, while two compliance decks at fast_hot still take the transient fallback (signoff/pending).
+With the keepers in place, the compliance deck at slow_cold, code 31, VIN at VREF + 0.2 V still failed its first operating point (dynamic gmin, true gmin and source stepping) with the detector and the steering both in place. It converged by dynamic gmin stepping with either block replaced by resistors, with the detector's hysteresis switch removed, with the hold's timer switch removed, or with an ideal 1 GOhm or 100 MOhm resistor from the timer to AVDD. These variants point at the timer: the detector's node good had a 50 nA pull-up, which wakes late in gmin stepping, so PGB can stand high part of the way and reset the timer, and the timer's 6.4 nA charge gives Newton no conductance to bring it back to AVDD. The node voltages along the stepping were not printed. That current flows only before power-good, so it can be raised. At about 1 uA that operating point converged in 16 s, and so did the compliance decks at fast_hot, but three of the four 10 ms power-up runs and the typical 1 ms run then stopped at the trip (timestep too small, at node vref), also with 0.3 pF on good. At 200, 400 and 500 nA the power-up runs went through, but the compliance decks at fast_hot fell back, and at 200 nA the zout deck's plain `ac` fell back at typical and fast_hot and measured the fast mode (1056 kOhm at 10 kHz). The pull-up stays at 50 nA, and the timer was mended instead (failure 40).
 
 ## 37. Compliance sweep from one end of the range
 
@@ -175,4 +175,12 @@ Attempt 1 is failure 32. At fast_hot the hold's supply headroom limits it more t
 | 3 | attempt 2, and a detector whose pull-up copies the hold's sinking path (both Gm2 tails, the degeneration and the input device gated from REF), with sinks ratioed to a copy of that tail | 0.318 V | 0.243 V | 0.319 V | met, but two 10 ms power-up runs (typical and slow_cold) stopped at the trip with "timestep too small" |
 
 Attempt 3 trips at 1.78 to 1.81 V of supply at fast_hot, 2.14 V at typical and 2.52 V at slow_cold, and at 2.84 V at slow_cold with 12 uA of IBIAS held, 0.16 V under the lowest supply. powerup_current was 0.14 to 0.16 uA on the 10 us ramp and about 0.004 uA on the 1 ms ramp. Larger drop resistors in the detector of attempt 1 were tried on the way (1.5 times: trips at 1.69, 2.23 and 2.95 V; twice: no trip at slow_cold), as were other sink ratios of attempt 3 (0.725 of the tail trips at 1.53 V at fast_hot, 0.925 never at typical). Doubling the sense device's degeneration let the typical 10 ms power-up run through (PG at 2.17 V), but it was not run at the other corners nor on the other benches, so attempt 3 is not in the driver and the row stands in signoff/pending with these three attempts.
+
+## 40. Timer source with no conductance
+
+The timer's 6.4 nA source was a 1u/150u device from VBP, in saturation whenever the timer is below AVDD, so the timer node had almost no conductance once PGB had reset it during gmin stepping. With the trigger at a hundred times and keepers of 6 pA (failure 41) the zout deck's plain `ac` fell back at typical and fast_hot, left the timer at 12 to 28 mV and measured the fast mode: 1061 and 1056 kOhm at 10 kHz. An ideal 1 GOhm from the timer to AVDD made the operating point converge. A 10u/0.5u device copied from the keepers' PMOS diode, as the only source, let every corner converge, but its drain current rose to about 18 nA at slow_cold while the timer was low, the fast mode ended 0.7 ms after release in the recovery deck (1 nF, pulled to AVDD) and the slow mode then rang at 0.86 V, so the deck never came back; a 3u/0.5u copy still fell back at fast_hot. The 1u/150u source stays, and a 1u/0.5u copy beside it adds about 1 nA and the drain conductance: the zout deck's `ac` with no `op` before it converges at all three corners, and that recovery deck is back in 0.77 ms.
+
+## 41. Level trigger inside the compliance window
+
+At fast_hot the series rhigh is 151 kOhm and Gm2 reaches its knee at about 1.5 uA, so the level trigger sets in with IOUT only 0.23 V from VREF, inside the compliance window. With the trigger mirror at ten times, Gm1 had to carry about 0.6 nA of clamp current before the timer fell, port stood 20 mV from REF at that point and stepped back to 5 mV once the fast mode raised Gm1, and the compliance sweep read 93 kOhm across that step (151 kOhm elsewhere). The mirror now takes a hundred times the clamp current, so the fast mode sets in at about 50 pA, and the keepers were cut to about 6 pA so that their share stays a fifth of the timer's charge; the least impedance at fast_hot rose to 136 kOhm. At a hundred times, however, the fast-mode clamp current pulled the timer down at about 1 V/us and the recovery deck at slow_cold, 10 nF, pulled to AVDD, stopped with "timestep too small" at 10.5 ms; a device gated from the hold's NMOS bias now holds the drain to about 90 nA, and that deck recovers in 2.06 ms. At 0.45 uA the same limit still let the deck at fast_hot, 1 nF, pulled to AVSS, stop at the trigger 6.6 ms into the pull.
 
