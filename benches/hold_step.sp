@@ -42,9 +42,9 @@ ce2    t2 ret {celec}
 save v(iout) v(vref) i(vlo) v(avdd) v(xdut.pg)
 set step_before = "$curplot"
 
-* At a 100 us step limit the peak moved by 0.5 % against 20 us (typical,
-* 1 nF, 10 us ramp), and the run took two thirds of the time.
-tran 1u 100m 0 100u
+* A 100 us step limit took a third off the run, but stopped the run at
+* slow_cold into 100 nF (timestep too small at 1.8 ms).
+tran 1u 100m 0 20u
 strcmp step_new "$curplot" "$step_before"
 
 * largest excursion of IOUT from VREF

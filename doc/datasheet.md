@@ -197,7 +197,7 @@ The core's ports are labelled on Metal3 in its top cell, as listed below.
 | INP | VIN |
 | INN | SENSE, the ladder's tap |
 | X | top of the ladder |
-| Z | IOUT |
+| Z | ZOUT, to IOUT through excite_steer after power-good |
 | REF | VREF, return of the compensation copy |
 | VBP, VCP, VCN, VBN | bias and cascode voltages from excite_bias |
 
