@@ -1134,33 +1134,42 @@ about 0.1 V past Gm2's full correction.
        its start (section 8.1). The deck's error current, which stands for
        the driver's own, follows PG.
      - Project row powerup_current (ramps of 10 us, 1 ms and 10 ms):
-       @POWERUP@. Rows hold_step_excursion and hold_step_ringing at ramps of
-       10 us and 10 ms: @HOLDSTEP@. Into 1 nF on the 10 ms ramp the excursion
+       at most 0.157 uA (slow_cold, 10 us ramp). Rows hold_step_excursion and hold_step_ringing at ramps of
+       10 us and 10 ms: 0.11 to 0.36 V in every case but 1 nF on the 10 ms
+       ramp (0.58 V at typical, 0.72 V at fast_hot), and ringing at most 0.033. Into 1 nF on the 10 ms ramp the excursion
        is still above 0.45 V, because PG rises where the hold cannot yet sink
-       the error (doc/failures.md, failure 32); it stands in signoff/pending.
+       the error. Three attempts are recorded (doc/failures.md, failures 32
+       and 39), and the row stands in signoff/pending.
    * - E2
      - The integrator wound up: 36 to 40 ms back within 0.45 V after IOUT
        was pulled to a rail for 20 ms.
      - serious
      - Clamps on vc and the level trigger into the fast mode (section 8.2).
      - Project row hold_recovery (pulled to AVSS and to AVDD through
-       100 kOhm for 20 ms, then 1 nF and 10 nF electrodes): @RECOVERY@. The
-       lead-off record (`make leadoff`): @LEADOFF@.
+       100 kOhm for 20 ms, then 1 nF and 10 nF electrodes): 0.20 to 2.69 ms, the longest at fast_hot into 10 nF after the pull to
+       AVSS. The
+       lead-off record (`make leadoff`): not run to completion, because the record ran for 81 minutes at typical
+       with its 0.5 us step limit and gave no figure.
    * - E3
      - The operating point was found only by the transient fallback, which
        left the hold in its fast mode for a plain AC deck.
      - serious
      - Default gmin in both configurations, the zout decks run `ac` with no
-       `op` before it, clamps bound vc, and the tissue node between two
-       electrodes gets an initial condition in the hold and hold_step decks.
+       `op` before it, clamps bound vc, keepers hold the trigger mirrors in
+       conduction, a short device gives the timer node a drain conductance,
+       the compliance sweep starts from the operating point, and the tissue
+       node between two electrodes gets an initial condition in the hold and
+       hold_step decks (doc/failures.md, failures 35 to 41).
      - Rows zout_10k, zout_100k and zout_1meg_hold from that plain `ac`:
-       @ZOUT@. @FALLBACK@
+       at least 26.7 MOhm at 10 kHz, 14.0 MOhm at 100 kHz and 1350 kOhm at
+       1 MHz (slow_cold), with no transient fallback in any zout run.. Some operating points of other benches still come only from the
+       transient fallback; signoff/pending lists them with their runs.
    * - E4
      - The bound had 12 % to its limit and no mismatch samples.
      - minor
      - Ten fixed-seed samples at the tightest case of each row.
      - Project rows overrange_mismatch (fast_hot, code 0, 100 Ohm) and
-       linearity_mismatch (fast_hot, 100 kHz): @E4@.
+       linearity_mismatch (fast_hot, 100 kHz): 42.8 to 43.8 uA and 0.0010 to 0.0109 %.
    * - E5
      - CI took 1795 s of `make test`.
      - minor
@@ -1168,11 +1177,15 @@ about 0.1 V past Gm2's full correction.
        the trim's amplitude runs take 100 steps a period and repeat the
        reference on the first sample only, the linearity runs 200 steps a
        period, and the bound's mismatch samples run the DC sweep alone.
-     - CI time printed by .ci/run: @CITIME@.
+     - CI time printed by .ci/run: 1940 s of `make test` on a clean clone
+       (32 min 24 s in all), above the 20 minutes aimed at. The 120 trim
+       runs take 4261 s of CPU and the 24 hold_step runs 1852 s. The
+       compliance sweep from the operating point takes about 30 s a run,
+       where the fallbacks had taken it to 245 to 480 s at slow_cold.
    * - E6
      - The bound costs 25 uA of supply for a circuit that acts only under a
        fault.
      - minor
      - Not changed: the bound's tails are inside the drawn core, and smaller
        ones come with the drawing of the whole macro.
-     - supply_current: @SUPPLY@.
+     - supply_current: 247.4 uA at typical.

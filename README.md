@@ -40,56 +40,58 @@ The macro has eleven pins. TRIM4..TRIM0 are static while the driver runs. IOUT's
 
 ## 3. Results
 
-The table below lists every row of the specification and the project's own rows. Typical is the figure at typical (tt, 3.3 V, 27 C), or the median where typical gives several codes, conditions, frequencies or samples. Worst is taken over the three corners (typical, slow_cold: ss, 3.0 V, -20 C, fast_hot: ff, 3.6 V, 85 C) and over ten fixed-seed mismatch samples where the row has them. Every figure was made by `signoff run signoff/cirque_excite.toml` in the CI run at commit 35da040 described in section 7, on the extracted layout of excite_core (capacitance only) with excite_bias, excite_ladder, excite_hold and the top level as schematics, except zout_1meg_core, which comes from `signoff run signoff/excite_core.toml` in the same run, and the model rows, which come from the real-number model in the same run.
+The table below lists every row of the specification and the project's own rows. Typical is the figure at typical (tt, 3.3 V, 27 C), or the median where typical gives several codes, conditions, frequencies or samples. Worst is taken over the three corners (typical, slow_cold: ss, 3.0 V, -20 C, fast_hot: ff, 3.6 V, 85 C) and over ten fixed-seed mismatch samples where the row has them. Every figure was made by `signoff run signoff/cirque_excite.toml` in the CI run at commit bc83ed9 described in section 7, on the extracted layout of excite_core (capacitance only) with excite_bias, excite_ladder, excite_hold, excite_pgood, excite_steer and the top level as schematics, except zout_1meg_core, which comes from `signoff run signoff/excite_core.toml` in the same run, and the model rows, which come from the real-number model in the same run.
 
 | Row | Limit | Typical | Worst | Where | Netlist |
 |---|---|---|---|---|---|
-| amplitude_trimmed | at most 3 % | 0.23 % | 0.73 % | fast_hot, -20 C, 3.0 V | extracted core |
-| untrimmed_spread (reported) | none | -0.93 % | -8.8 to +8.5 % | over corners | extracted core |
-| zout_1meg | at least 100 kOhm | 1492 kOhm | 1414 kOhm | slow_cold | extracted core |
-| zout_1meg_core (core configuration) | at least 100 kOhm | | 1414 kOhm | slow_cold | extracted core |
-| zout_5meg (stretch) | at least 50 kOhm | 307 kOhm | 291 kOhm | slow_cold | extracted core |
-| thd_1meg | at most -40 dBc | -54.4 dBc | -53.7 dBc | fast_hot, trimmed code | extracted core |
+| amplitude_trimmed | at most 3 % | 0.28 % | 0.69 % | typical, 85 C, 3.6 V | extracted core |
+| untrimmed_spread (reported) | none | -0.87 % | -8.9 to +8.6 % | over corners | extracted core |
+| zout_1meg | at least 100 kOhm | 1419 kOhm | 1350 kOhm | slow_cold | extracted core |
+| zout_1meg_core (core configuration) | at least 100 kOhm | | 1350 kOhm | slow_cold | extracted core |
+| zout_5meg (stretch) | at least 50 kOhm | 292 kOhm | 278 kOhm | slow_cold | extracted core |
+| thd_1meg | at most -40 dBc | -54.2 dBc | -53.5 dBc | fast_hot, trimmed code | extracted core |
 | phase_margin | at least 55 deg | 77.0 deg | 72.7 deg | fast_hot, code 31, vin_dc +0.2 V | extracted core |
-| dc_output_current | at most 1 µA | 0.22 µA | 0.54 µA | slow_cold | extracted core |
-| supply_current | at most 730 µA | 243 µA | 243 µA | typical, 100 kHz | extracted core |
-| function_typical | at most 3 % | 0.22 % | 1.58 % | typical, 1 MHz | extracted core |
-| function_corners | at most 15 % | 0.89 % | 9.2 % | slow_cold, 1 MHz | extracted core |
-| model_agreement | at most 2 % | 0.0074 % | 0.44 % | fast_hot | model against extracted core |
+| dc_output_current | at most 1 µA | 0.13 µA | 0.27 µA | fast_hot | extracted core |
+| supply_current | at most 730 µA | 247 µA | 247 µA | typical, 100 kHz | extracted core |
+| function_typical | at most 3 % | 0.23 % | 1.59 % | typical, 1 MHz | extracted core |
+| function_corners | at most 15 % | 0.90 % | 9.2 % | slow_cold, 1 MHz | extracted core |
+| model_agreement | at most 2 % | 0.0058 % | 0.0091 % | slow_cold | model against extracted core |
 | flatness (stretch) | at most 0.5 dB | 0.12 dB | 0.14 dB | fast_hot | extracted core |
-| hold_offset (project) | at most 0.45 V | 0.050 V | 0.17 V | slow_cold | extracted core |
-| hold_amplitude (project) | at most 15 % | 1.04 % | 8.9 % | slow_cold | extracted core |
+| hold_offset (project) | at most 0.45 V | 0.008 V | 0.076 V | slow_cold | extracted core |
+| hold_amplitude (project) | at most 15 % | 0.87 % | 8.9 % | slow_cold | extracted core |
 | gain_margin (project) | at least 10 dB | 17.1 dB | 15.1 dB | slow_cold, code 31, vin_dc +0.2 V | extracted core |
 | x_range (project) | at least 0.3 V | | 0.370 V | slow_cold, code 0 | extracted core |
 | tail_headroom (project) | at least 0.2 V | | 0.41 V | slow_cold | extracted core |
 | ladder_tc (project) | within 170 ppm/K | -0.6 ppm/K | -16.8 ppm/K | fast_hot | ladder schematic |
-| powerup_glitch (project) | at most 20 µA | 9.1 µA | 13.2 µA | slow_cold, IBIAS ramped with AVDD | extracted core |
-| compliance_zout (project) | at least 100 kOhm | 230 kOhm | 151 kOhm | fast_hot, code 0, VIN at VREF + 0.2 V | extracted core |
+| powerup_glitch (project) | at most 20 µA | 0.14 µA | 0.16 µA | slow_cold, IBIAS ramped with AVDD | extracted core |
+| powerup_current (project) | at most 1 µA | 0.006 µA | 0.157 µA | slow_cold, 10 µs ramp | extracted core |
+| compliance_zout (project) | at least 100 kOhm | 195 kOhm | 127 kOhm | fast_hot, code 0, VIN at VREF + 0.2 V | extracted core |
 | model_amplitude (project) | 19.4 to 20.6 µA | 19.95 µA | 19.95 µA | typical only | model |
 | overrange_current (project) | at most 50 µA | 36.2 µA | 43.3 µA | fast_hot, code 0, 100 Ohm | extracted core |
-| linearity_250mv (project) | at most 0.5 % | 0.0052 % | 0.0064 % | fast_hot, 100 kHz | extracted core |
-| zout_10k (project) | at least 5000 kOhm | 28,351 kOhm | 26,504 kOhm | slow_cold | extracted core, hold schematic |
-| zout_100k (project) | at least 10000 kOhm | 15,426 kOhm | 14,719 kOhm | slow_cold | extracted core, hold schematic |
-| zout_1meg_hold (project) | at least 1000 kOhm | 1492 kOhm | 1414 kOhm | slow_cold | extracted core, hold schematic |
-| load_100k (project) | within 0.3 % | -0.027 % | -0.028 % | slow_cold | extracted core |
-| load_10k (project) | within 0.5 % | -0.013 % | -0.017 % | slow_cold | extracted core |
+| linearity_250mv (project) | at most 0.5 % | 0.0028 % | 0.0031 % | fast_hot, 100 kHz | extracted core |
+| zout_10k (project) | at least 5000 kOhm | 28,615 kOhm | 26,727 kOhm | slow_cold | extracted core, hold schematic |
+| zout_100k (project) | at least 10000 kOhm | 14,667 kOhm | 14,036 kOhm | slow_cold | extracted core, hold schematic |
+| zout_1meg_hold (project) | at least 1000 kOhm | 1419 kOhm | 1350 kOhm | slow_cold | extracted core, hold schematic |
+| load_100k (project) | within 0.3 % | -0.029 % | -0.031 % | fast_hot | extracted core |
+| load_10k (project) | within 0.5 % | -0.014 % | -0.024 % | fast_hot | extracted core |
 | noise_10k (project, .noise, with the load's noise) | at most 10 pA/rtHz | 8.77 | 9.46 | fast_hot | extracted core |
 | hold_impedance (project) | at least 20 MOhm | 26.0 MOhm | 24.6 MOhm | slow_cold | hold schematic |
 | hold_capacitance (project) | at most 30 fF | 28.8 fF | 29.0 fF | slow_cold | hold schematic |
-| hold_step_excursion (project) | at most 0.45 V | 0.24 V | 0.34 V | slow_cold, 10 nF | extracted core |
-| hold_step_ringing (project) | at most 0.5 | 0.0001 | 0.035 | fast_hot, 10 nF | extracted core |
-| hold_open_settled (project) | at most 10 mV | 4.4e-6 mV | 5.9e-6 mV | slow_cold | extracted core |
+| hold_step_excursion (project) | at most 0.45 V | 0.23 V | 0.72 V | fast_hot, 1 nF, 10 ms ramp (missed, pending) | extracted core |
+| hold_step_ringing (project) | at most 0.5 | 0 | 0.033 | fast_hot, 10 nF, 10 µs ramp | extracted core |
+| hold_open_settled (project) | at most 10 mV | 7.1e-6 mV | 7.1e-6 mV | typical | extracted core |
+| hold_recovery (project) | at most 5 ms | 1.57 ms | 2.69 ms | fast_hot, 10 nF, pulled to AVSS | extracted core |
 
 ### 3.1 Mismatch samples on the bound
 
-The two rows below hold the bound's tightest cases over ten fixed-seed mismatch samples. Their figures come from `signoff run signoff/cirque_excite.toml` in the CI run at commit 2830f87 (.ci/run in a fresh clone with an empty HOME), whose spec check met all 33 rows in 1506 s.
+The two rows below hold the bound's tightest cases over ten fixed-seed mismatch samples, in the same run.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| overrange_mismatch (project) | at most 50 µA | 44.00 µA | fast_hot, code 0, 100 Ohm |
-| linearity_mismatch (project) | at most 0.5 % | 0.0104 % | fast_hot, 100 kHz |
+| overrange_mismatch (project) | at most 50 µA | 43.78 µA | fast_hot, code 0, 100 Ohm |
+| linearity_mismatch (project) | at most 0.5 % | 0.0109 % | fast_hot, 100 kHz |
 
-Every row is met. What is not built or not met yet is listed in signoff/pending, which CI prints. The crossing and mismatch runs of the design review record, sections 4 and 5, were made before the current bound and the hold; only the loop at the fastest crossing was run again since (65.7 deg and 14.0 dB, `signoff sim crossing/crossing.toml loop --corner fastest_loop`). The datasheet, doc/datasheet.md, gives the typical curves, the trim procedure, the real-number model and the trim yield of the model's records; its figures still come from the CI run at commit 00264af, before the bound and the hold, except where it names the run at 35da040.
+Every row is met except hold_step_excursion into 1 nF on the 10 ms supply ramp, which stands in signoff/pending with three recorded attempts (doc/failures.md, failures 32 and 39). What is not built or not met yet is listed in signoff/pending, which CI prints. The crossing and mismatch runs of the design review record, sections 4 and 5, were made before the current bound and the hold; only the loop at the fastest crossing was run again since (65.7 deg and 14.0 dB, `signoff sim crossing/crossing.toml loop --corner fastest_loop`), and it was not run again with the power-good detector. The datasheet, doc/datasheet.md, gives the typical curves, the trim procedure, the real-number model and the trim yield of the model's records; its curves still come from the CI run at commit 00264af, before the bound and the hold.
 
 ## 4. Layout
 
@@ -130,9 +132,19 @@ The sources are arranged as follows.
 
 ## 7. CI
 
-.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, installs Debian's Icarus Verilog if the machine has none, checks that ngspice, KLayout, signoff, iverilog and vvp are on the machine, then calls `make test`. The final CI run of 2026-12-23, at commit 2830f87, was made by .ci/run in a fresh clone with an empty HOME on the 8-core machine, with shared/ beside it. `make test` took 1715 s, against 1579 s for the run at 35da040 on a quieter machine. pytest gave 155 passed, and both configurations ended `SIGNOFF PASS` with their planted faults caught. signoff noted that several benches reached their operating point only through ngspice's transient fallback, among them noise, overrange, linearity and hold_step. Only documents changed after that run.
+.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, installs Debian's Icarus Verilog if the machine has none, checks that ngspice, KLayout, signoff, iverilog and vvp are on the machine, then calls `make test`. The final CI run of 2026-12-24, at commit bc83ed9, was made by .ci/run in a fresh clone with an empty HOME on the 8-core machine, with shared/ beside it. It exited 0 after 1944 s, of which `make test` took 1940 s, above the 20 minutes aimed at. pytest gave 155 passed. `signoff run signoff/cirque_excite.toml` ended `SIGNOFF OPEN`: the lock compared (PASS), 34 of 35 spec items met in 1781 s with hold_step_excursion on the pending list, and both planted faults caught. `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS`, with DRC, LVS, extraction and zout_1meg_core met and the layout fault caught. After that run only documents and the wording of signoff/pending changed.
 
-The figures of section 3 come from the CI run at 35da040, except the rows overrange_mismatch and linearity_mismatch (section 3.1). The benches have since been shortened, with the driver unchanged: the load bench settles for 20 periods from its operating point, the trim's amplitude runs take 100 steps a period and repeat the reference on the first sample only, the linearity runs take 200 steps a period, and the bound's mismatch samples run the DC sweep alone.
+The table below gives the benches that took the most CPU time in that run, from the times of their run folders.
+
+| Bench | Runs | CPU time | Longest run |
+|---|---|---|---|
+| trim | 120 | 4261 s | 114 s (typical, -20 C, 3.6 V, sample 8) |
+| hold_step | 24 | 1852 s | 132 s (slow_cold, 10 nF, 10 µs ramp) |
+| overrange | 22 | 1235 s | 137 s (typical, code 31, 100 Ohm) |
+| dc | 33 | 1081 s | 57 s (slow_cold, sample 5) |
+| loop | 27 | 959 s | 71 s (slow_cold, code 0, vin_dc +0.2 V) |
+
+The longest single run is hold_open at slow_cold (184 s). Each trim run takes about 35 s, most of it in two operating points that converge only by gmin stepping; signoff notes the runs whose operating point came from the transient fallback, and signoff/pending lists them.
 
 ## 8. Current bound, hold circuit and power-good
 
@@ -140,4 +152,4 @@ The bound watches the compensation copy's output, which stands at the stage's ne
 
 The hold is a 220 kOhm rhigh in series with a lossless gyrator inductor of about 450 H. Two subthreshold clamps bound its integrator node within about 0.5 V of VREF, the knee of the correction transconductor, and their current drains the fast-mode timer, so the fast mode (inductance about thirty times lower) runs while the integrator sits on a clamp and for about 2 ms after power-good, and fades out without a switch. The power-good detector excite_pgood rises once the bias current flows and the supply covers one V_SG, an rppd drop and one V_GS, with hysteresis. Until then excite_steer sends the core's Z current to VREF and the hold's timer is held at its start. Their design is in the design review record, section 8.
 
-@SECTION8FIGURES@
+In the CI run of section 7, power-good held IOUT within 0.157 µA of zero on supply ramps of 10 µs, 1 ms and 10 ms (powerup_current), the hold came back within 0.45 V of VREF 0.20 to 2.69 ms after IOUT was pulled to a rail for 20 ms (hold_recovery, 36 to 40 ms before the clamps), and the zout deck's `ac`, with no `op` before it and ngspice's default gmin, measured the slow mode at every corner (at least 26.7 MOhm at 10 kHz). dc_output_current is at most 0.27 µA, phase_margin at least 72.7 deg, thd_1meg at most -53.5 dBc and supply_current 247.4 µA. The drawn core is unchanged and measures 78.76 µm by 565.11 µm. Still open, and listed in signoff/pending: the hold step into 1 nF on a 10 ms supply ramp, which peaks at 0.72 V because power-good rises at 1.4 to 2.2 V of supply, where the hold cannot yet sink the 1 µA error; the hold's offset term at fast_hot; the model's output admittance; and the operating points that still come only from ngspice's transient fallback, in about a quarter of the trim runs and in some runs of eight other benches. The lead-off record (`make leadoff`) was started once and gave no figure in 81 minutes at typical.

@@ -8,7 +8,7 @@ The driver is a second-generation current conveyor (CCII) whose conveyed Z outpu
 
     I(IOUT) = (V(VIN) - V(VREF)) / R_SEL,    R_SEL = 10 kOhm x (1 + (TRIM - 16) / 80)
 
-The OTA's output branch drives both gates of the class-AB output stage, with a floating class-AB pair between them that stays in strong inversion over the whole swing. The output devices supply the ladder current at X, and cascoded replicas on the same gates copy it to Z. The loop is compensated by Miller capacitors on a copy of the output stage, twice its size, that drives its own rppd load to VREF, so no compensation current flows into X or is copied to IOUT. The tap is sensed through a transmission-gate tree that carries no current, so the switches' resistance does not enter the amplitude. A hold circuit, excite_hold (a 220 kOhm rhigh in series with a gyrator inductor of about 450 H, with clamps on its integrator), holds IOUT inside its compliance when the electrodes block DC, and a window on the compensation copy bounds the output current at about 44 µA when VIN sits past its range. A power-good detector, excite_pgood, keeps the core's output steered to VREF by excite_steer until the bias and the supply are up. Their figures, from the CI run at @COMMIT@, are in the README, sections 3 and 8, and take the place of this sheet's older figures where the two differ.
+The OTA's output branch drives both gates of the class-AB output stage, with a floating class-AB pair between them that stays in strong inversion over the whole swing. The output devices supply the ladder current at X, and cascoded replicas on the same gates copy it to Z. The loop is compensated by Miller capacitors on a copy of the output stage, twice its size, that drives its own rppd load to VREF, so no compensation current flows into X or is copied to IOUT. The tap is sensed through a transmission-gate tree that carries no current, so the switches' resistance does not enter the amplitude. A hold circuit, excite_hold (a 220 kOhm rhigh in series with a gyrator inductor of about 450 H, with clamps on its integrator), holds IOUT inside its compliance when the electrodes block DC, and a window on the compensation copy bounds the output current at about 44 µA when VIN sits past its range. A power-good detector, excite_pgood, keeps the core's output steered to VREF by excite_steer until the bias and the supply are up. Their figures, from the CI run at bc83ed9, are in the README, sections 3 and 8, and take the place of this sheet's older figures where the two differ.
 
 The OTA and the CCII are drawn as one cell, excite_core. The bias block excite_bias, the ladder excite_ladder and the top level cirque_excite are schematics.
 
@@ -205,4 +205,15 @@ The core's ports are labelled on Metal3 in its top cell, as listed below.
 
 ## 10. Verification status
 
-@VERIFICATION@
+The final CI run of 2026-12-24, at commit bc83ed9, ended `SIGNOFF OPEN` for `signoff run signoff/cirque_excite.toml` and `SIGNOFF PASS` for `signoff run signoff/excite_core.toml`. The first met every row of the specification and every project row except hold_step_excursion into 1 nF on the 10 ms supply ramp, which is on the pending list, and caught both circuit faults, trim_bit_order and ladder_unit_length. The second checked DRC, LVS, extraction and zout_1meg_core on the drawn core and caught the layout fault mim_plates. pytest ran 155 tests, all passed. The figures of sections 4 and 5 come from the earlier run at commit 00264af, before the current bound, the hold circuit and the power-good detector; the README, section 3, gives every row from the run at bc83ed9.
+
+signoff/pending, which CI prints, holds the items below.
+
+| Item | State |
+|---|---|
+| hold_step_excursion | Into 1 nF on a 10 ms supply ramp IOUT - VREF peaks at 0.72 V against 0.45 V, because power-good rises before the hold can sink the 1 µA error. Three attempts are recorded. |
+| hold_offset_term | The hold's offset drives 79.2 nA at 4 sigma into 1 kOhm at fast_hot and 52.9 nA at typical, against a budget line of 50 nA. |
+| model_hold_admittance | The model's output admittance is still a resistor in parallel with a capacitor. |
+| operating_point_fallback | Some operating points, about a quarter of the trim runs among them, come only from ngspice's transient fallback. The zout deck's plain `ac` converges at every corner. |
+
+The following were not done. The bias block, the ladder, the hold, the power-good detector, the steering and the top level are not drawn, so their wiring is not extracted. The EN pin is not built. Antenna rules and voltages across devices are not checked by signoff. ngspice's devices are silent in transient, so the only noise figure is the .noise one of the row noise_10k. The model's loop terms carry no mismatch. The lead-off record gave no figure.

@@ -120,7 +120,7 @@ Once the top level placed excite_hold, the core configuration's zout bench, whic
 
 ## 30. Transient fallback at ngspice's default gmin
 
-Failures 30 to 39 come from the work on a power-good start-up and an integrator that cannot wind up. Failures 30 to 34 were recorded before that work went into the driver, which it did with the mends of failures 35 to 37.
+Failures 30 to 41 come from the work on a power-good start-up and an integrator that cannot wind up. Failures 30 to 34 were recorded before that work went into the driver, which it did with the mends of failures 35 to 37, 40 and 41.
 
 With gmin back at ngspice's default of 1e-12 S, the zout deck's `ac`, which takes its own operating point, failed gmin and source stepping at typical and fast_hot and ran about a transient start with the hold's timer discharged: 1062 kOhm at 10 kHz at typical, the fast mode's figure. The hold with its timer removed still fell back at typical, while a 5 MOhm loss across the integrator converged by dynamic gmin stepping at both corners, so the lossless nanoampere loop was the cause. A hold deck that started from its operating point also fell back because the tissue node between the two electrodes had no DC path. Clamps on the integrator node (failure 31) and an initial condition on that tissue node in the hold and hold_step decks let the zout, hold, hold_step, hold_open and recovery decks converge by gmin or source stepping, but not the compliance sweep (failure 34).
 
