@@ -17,11 +17,12 @@
 * trigger is taken on vc, which carries only the DC state, so the sine at
 * IOUT cannot reach it.
 *
-* Newton finds the operating point (by dynamic gmin or source stepping)
-* because no state hangs on a charge: vc is set by the loop and cannot leave
-* the clamp window while the stepping moves through nanoampere levels, the
-* timer is charged to AVDD, and the levels and replicas carry defined
-* currents. The lossless loop with vc free to run to a rail fell back to the
+* Newton finds the operating point (by dynamic gmin or source stepping) in
+* most decks, because vc is set by the loop and cannot leave the clamp window
+* while the stepping moves through nanoampere levels, the timer is charged to
+* AVDD through a source with some drain conductance, and the levels, replicas
+* and mirror diodes carry defined currents. Some decks still fall back to the
+* transient operating point. The lossless loop with vc free to run to a rail fell back to the
 * transient operating point. The stepping is sensitive to the clamp sizes:
 * wider clamps (2u/9u with 40u replicas) and a trigger taken through gates
 * both failed it in some decks, so keep these sizes.
