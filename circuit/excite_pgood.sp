@@ -36,24 +36,24 @@ xmnhy   det  PGB  hy   AVSS sg13_hv_nmos w=1u l=1u            ; switch, on until
 * The sense device is degenerated so that its gain stays low. With the bare
 * device, n1 swung 0.5 V in one 20 us step on a 10 ms ramp and the hold_step
 * transient stopped there (timestep too small).
-xmns    n1   det  ns   AVSS sg13_hv_nmos w=2u l=1u
+xmns    n1   det  ns   AVSS sg13_hv_nmos w=2u l=1u            ; sense, gain held down by xrns
 xrns    ns   AVSS AVSS      rppd w=0.5u l=386.5u               ; 200k
 xmpw    n1   det  AVDD AVDD sg13_hv_pmos w=0.5u l=20u         ; weak, 0.1 uA once good
 
 * Kept weak: at 1 uA the power-up decks stopped at the trip (timestep too
 * small).
 xmpgd   good VBP  AVDD AVDD sg13_hv_pmos w=1u l=20u           ; 50 nA
-xmngd   good n1   AVSS AVSS sg13_hv_nmos w=1u l=1u
+xmngd   good n1   AVSS AVSS sg13_hv_nmos w=1u l=1u           ; beats the 50 nA pull-up until det trips
 
 * The pull-up of PG and the pull-down of PGB are weak, so both edges take a
 * few us and inject no more than tens of nA through the steering switches.
 * The MIMs hold PG at AVSS and PGB at AVDD while the supply is too low for
 * any device to conduct.
-xmpi2   PGB  good AVDD AVDD sg13_hv_pmos w=1u l=5u
+xmpi2   PGB  good AVDD AVDD sg13_hv_pmos w=1u l=5u           ; holds PGB high while good is low
 xmni2   PGB  good AVSS AVSS sg13_hv_nmos w=0.5u l=20u         ; about 0.5 uA
 xcpgb   PGB  AVDD cap_cmim w=14u l=14u                          ; 0.3 pF
 xmpi3   PG   VBP  AVDD AVDD sg13_hv_pmos w=2u l=10u           ; 0.2 uA
-xmni3   PG   PGB  AVSS AVSS sg13_hv_nmos w=2u l=2u
+xmni3   PG   PGB  AVSS AVSS sg13_hv_nmos w=2u l=2u           ; holds PG low against xmpi3 while PGB is high
 xcpg    PG   AVSS cap_cmim w=14u l=14u                          ; 0.3 pF
 
 * ----------------------------------------------------------------------------

@@ -12,13 +12,13 @@
 * to IOUT once power is good
 * Kept small for IOUT's capacitance: 4 to 9 kOhm over VREF +- 0.6 V at
 * slow_cold, 0.25 V at the 27 uA of code 0 with VIN 0.2 V off VREF.
-xmno    Z    PG   OUT  AVSS sg13_hv_nmos w=0.5u l=0.45u
-xmpo    Z    PGB  OUT  AVDD sg13_hv_pmos w=1u l=0.4u
+xmno    Z    PG   OUT  AVSS sg13_hv_nmos w=0.5u l=0.45u      ; small for IOUT capacitance
+xmpo    Z    PGB  OUT  AVDD sg13_hv_pmos w=1u l=0.4u        ; twice xmno for the PMOS mobility
 
 * to VREF until then
 * 1 um rather than the smallest devices, because with 0.3 um ones more of the
 * 10 ms power-up runs stopped (timestep too small).
-xmnr    Z    PGB  REF  AVSS sg13_hv_nmos w=1u l=0.45u
-xmpr    Z    PG   REF  AVDD sg13_hv_pmos w=1u l=0.4u
+xmnr    Z    PGB  REF  AVSS sg13_hv_nmos w=1u l=0.45u       ; carries the core idle current to VREF
+xmpr    Z    PG   REF  AVDD sg13_hv_pmos w=1u l=0.4u         ; matched to xmnr
 
 .ends excite_steer

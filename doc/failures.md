@@ -120,7 +120,7 @@ Once the top level placed excite_hold, the core configuration's zout bench, whic
 
 ## 30. Transient fallback at ngspice's default gmin
 
-Failures 30 to 41 come from the work on a power-good start-up and an integrator that cannot wind up. Failures 30 to 34 were recorded before that work went into the driver, which it did with the mends of failures 35 to 37, 40 and 41.
+Failures 30 to 42 come from the work on a power-good start-up and an integrator that cannot wind up. Failures 30 to 34 were recorded before that work went into the driver, which it did with the mends of failures 35 to 37, 40 and 41.
 
 With gmin back at ngspice's default of 1e-12 S, the zout deck's `ac`, which takes its own operating point, failed gmin and source stepping at typical and fast_hot and ran about a transient start with the hold's timer discharged: 1062 kOhm at 10 kHz at typical, the fast mode's figure. The hold with its timer removed still fell back at typical, while a 5 MOhm loss across the integrator converged by dynamic gmin stepping at both corners, so the lossless nanoampere loop was the cause. A hold deck that started from its operating point also fell back because the tissue node between the two electrodes had no DC path. Clamps on the integrator node (failure 31) and an initial condition on that tissue node in the hold and hold_step decks let the zout, hold, hold_step, hold_open and recovery decks converge by gmin or source stepping, but not the compliance sweep (failure 34).
 
@@ -183,4 +183,8 @@ The timer's 6.4 nA source was a 1u/150u device from VBP, in saturation whenever 
 ## 41. Level trigger inside the compliance window
 
 At fast_hot the series rhigh is 151 kOhm and Gm2 reaches its knee at about 1.5 uA, so the level trigger sets in with IOUT only 0.23 V from VREF, inside the compliance window. With the trigger mirror at ten times, Gm1 had to carry about 0.6 nA of clamp current before the timer fell, port stood 20 mV from REF at that point and stepped back to 5 mV once the fast mode raised Gm1, and the compliance sweep read 93 kOhm across that step (151 kOhm elsewhere). The mirror now takes a hundred times the clamp current, so the fast mode sets in at about 50 pA, and the keepers were cut to about 6 pA so that their share stays a fifth of the timer's charge; the least impedance at fast_hot rose to 136 kOhm. At a hundred times, however, the fast-mode clamp current pulled the timer down at about 1 V/us and the recovery deck at slow_cold, 10 nF, pulled to AVDD, stopped with "timestep too small" at 10.5 ms; a device gated from the hold's NMOS bias now holds the drain to about 90 nA, and that deck recovers in 2.06 ms. At 0.45 uA the same limit still let the deck at fast_hot, 1 nF, pulled to AVSS, stop at the trigger 6.6 ms into the pull.
+
+## 42. Hold step at a 100 us step limit
+
+The hold_step deck's step limit was raised from 20 us to 100 us to shorten CI. At typical, 1 nF and the 10 us ramp the peak moved by 0.5 % and the run took two thirds of the time, but in the CI run at 6d22395 the deck at slow_cold, 100 nF and the 10 us ramp stopped at 1.83 ms with "timestep too small", where the fast mode fades. At 20 us and at 50 us the same deck ran through (0.318 V). The deck is back at 20 us.
 
