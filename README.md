@@ -134,7 +134,9 @@ The sources are arranged as follows.
 
 .ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, installs Debian's Icarus Verilog if the machine has none, checks that ngspice, KLayout, signoff, iverilog and vvp are on the machine, then calls `make test`. The final CI run of 2026-12-24, at commit bc83ed9, was made by .ci/run in a fresh clone with an empty HOME on the 8-core machine, with shared/ beside it. It exited 0 after 1944 s, of which `make test` took 1940 s, above the 20 minutes aimed at. pytest gave 155 passed. `signoff run signoff/cirque_excite.toml` ended `SIGNOFF OPEN`: the lock compared (PASS), 34 of 35 spec items met in 1781 s with hold_step_excursion on the pending list, and both planted faults caught. `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS`, with DRC, LVS, extraction and zout_1meg_core met and the layout fault caught. After that run only documents, the wording of signoff/pending and comments in circuit/excite_hold.sp, circuit/excite_pgood.sp and circuit/excite_steer.sp changed, and .ci/run was run once more on the final commit (see below).
 
-The table below gives the benches that took the most CPU time in that run, from the times of their run folders.
+The final commit, dd18714, was checked by .ci/run once more, in a fresh clone with shared/ linked beside it and an empty HOME: exit 0, `make test` 1995 s, pytest 155 passed, `SIGNOFF OPEN` for cirque_excite (34 of 35 spec items, hold_step_excursion pending, both faults caught) and `SIGNOFF PASS` for excite_core. The figures of section 3 checked against its values.csv are unchanged (hold_step_excursion 0.577 V at typical and 0.719 V at fast_hot into 1 nF on the 10 ms ramp, and every other row as in the run at 6d22395, which had the same circuit). Only documents changed after it.
+
+The table below gives the benches that took the most CPU time in the run at bc83ed9, from the times of their run folders.
 
 | Bench | Runs | CPU time | Longest run |
 |---|---|---|---|
