@@ -19,12 +19,25 @@ berr   0 iout i = {idc}*min(max(v(xdut.pg)/max(v(avdd), 0.5), 0), 1)
 rerr   iout 0 1g
 
 * step limit while the supply ramps
-* The pulse's corners are breakpoints every tramp/1000 until the ramp ends,
-* so the step stays small through the low-supply region and the power-good
-* trip. With the 20 us step alone, 10 ms ramps stopped there (timestep too
-* small).
-vtick  tick 0 pulse(0 1 0 {tramp/1000} {tramp/1000} {tramp/1000} {tramp/250} 250)
+* The pulses' corners are breakpoints, every tramp/250 up to 30 % of the
+* ramp and every tramp/1000 from there to its end (100 ns at least), so the
+* step stays small through the power-good trip. With the 20 us step alone,
+* 10 ms ramps stopped at the trip (timestep too small), and so did one in
+* twelve with breakpoints every tramp/500.
+.param tlow = {0.3*tramp}
+.param tick_low = {max(tramp/250, 100n)}
+.param tick = {max(tramp/1000, 100n)}
+vtickl tickl 0 pulse(0 1 0 {tick_low} {tick_low} {tick_low} {4*tick_low} {ceil(tlow/(4*tick_low))})
+rtickl tickl 0 1k
+vtick  tick 0 pulse(0 1 {tlow} {tick} {tick} {tick} {4*tick} {ceil((tramp-tlow)/(4*tick))})
 rtick  tick 0 1k
+
+* step limit while the fast mode fades
+* Breakpoints every 50 us for 5 ms after the ramp hold the step to 20 us
+* through the fast mode's ringing and its fade, which stopped a run at a
+* 100 us limit. The 100 us limit of the rest then costs no peak.
+vfade  fade 0 pulse(0 1 {tramp} 50u 50u 50u 200u 25)
+rfade  fade 0 1k
 
 * electrodes with no DC path, 1 kOhm of tissue between them
 vlo    iout e1 0
@@ -42,9 +55,7 @@ ce2    t2 ret {celec}
 save v(iout) v(vref) i(vlo) v(avdd) v(xdut.pg)
 set step_before = "$curplot"
 
-* A 100 us step limit took a third off the run, but stopped the run at
-* slow_cold into 100 nF (timestep too small at 1.8 ms).
-tran 1u 100m 0 20u
+tran 1u 100m 0 100u
 strcmp step_new "$curplot" "$step_before"
 
 * largest excursion of IOUT from VREF
@@ -63,6 +74,13 @@ let vmax_pg = -1
 if pg_rise > 0
   let late_pg = pg_rise + 2m
   meas tran vmax_pg max vdev_abs from=$&late_pg to=100m
+
+  * The window can open on a falling edge, whose first sample depends on
+  * where a step lands, so the edge is also read at the window's start.
+  meas tran vstart_pg find vdev_abs at=$&late_pg
+  if vstart_pg > vmax_pg
+    let vmax_pg = vstart_pg
+  end
 end
 
 * ringing, on the electrode current, which settles to zero
@@ -83,6 +101,10 @@ if irev < -1n
     let ielec_abs = abs(ielec)
     let late_from = trev + 20m
     meas tran ilate max ielec_abs from=$&late_from to=100m
+    meas tran istart find ielec_abs at=$&late_from
+    if istart > ilate
+      let ilate = istart
+    end
     let ring_ratio = ilate/abs(irev)
   end
 end
