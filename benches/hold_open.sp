@@ -15,14 +15,23 @@ vburst vin_b  vin_c sin(0 0.2 100k {ton})
 vstop  vin_c  0     sin(0 -0.2 100k {ton+100u})
 rsig   vin_s  vin 1k
 
+* step limit through the burst
+* Breakpoints every 0.5 us from the burst's start to 20 us after its end hold
+* the step to 0.2 us while the open IOUT is driven into the rails. At a 2 us
+* limit, and at fast_hot at 0.5 us, the run stopped there (timestep too
+* small).
+vgrid  grid 0 pulse(0 1 {ton} 0.5u 0.5u 0.5u 2u 60)
+rgrid  grid 0 1k
+
 .option method=gear reltol=1e-4
 .control
 save v(iout) v(vref)
 set open_before = "$curplot"
-* At a 2 us maximum step, and at fast_hot at 0.5 us, the run stopped
-* (timestep too small) as the burst drove the open IOUT into the rail, so
-* the step is held to 0.2 us.
-tran 10n 2.5m 0 0.2u
+
+* The 0.3 us limit keeps 20 steps a period at 150 kHz, the hold's resonance
+* with IOUT's capacitance in the fast mode (about 25 kHz in the slow mode),
+* because method=gear damps an oscillation that it samples coarsely.
+tran 10n 2.5m 0 0.3u
 strcmp open_new "$curplot" "$open_before"
 
 * VIN at VREF before the burst, and the late window after it
