@@ -4,8 +4,9 @@
 
 CONFIG  := signoff/cirque_excite.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUNS    := $(CONFIGS:signoff/%.toml=run-%)
 
-.PHONY: main test pytest signoff generated crossing mismatch plots model-codes model-frequency trim-yield leadoff layout picture
+.PHONY: main test pytest signoff pending runs $(RUNS) generated crossing mismatch plots model-codes model-frequency trim-yield leadoff layout picture
 
 # main bench at typical
 .DEFAULT_GOAL := main
@@ -13,19 +14,27 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 main:
 	signoff sim $(CONFIG) function --corner typical
 
-# trim and measurement tests, then every configuration whole
-test: pytest signoff
+# trim and measurement tests beside every configuration whole
+# The short runs go beside the models configuration's, and each one's output
+# is printed whole once it ends.
+test: pending layout
+	@$(MAKE) -f $(firstword $(MAKEFILE_LIST)) --no-print-directory -j 3 --output-sync=target pytest runs
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: layout
+signoff: pending layout
+	@$(MAKE) -f $(firstword $(MAKEFILE_LIST)) --no-print-directory -j 2 --output-sync=target runs
+
+pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+
+# one configuration a target, run-cirque_excite and run-excite_core
+runs: $(RUNS)
+
+$(RUNS): run-%:
+	signoff run signoff/$*.toml
 
 # drawn core, GDS and picture under build/layout
 layout:
