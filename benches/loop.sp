@@ -32,6 +32,8 @@ source benches/tian.ctl
 * the pins at their start. An if whose expression fails takes its else
 * branch, so trim_ok is only ever raised.
 set trim_plots = ( )
+
+* The operating-point plots are those whose names sort between op and oq.
 foreach trim_plot $plots
   strcmp trim_after "$trim_plot" "op"
   strcmp trim_before "$trim_plot" "oq"
