@@ -15,16 +15,16 @@ main:
 	signoff sim $(CONFIG) function --corner typical
 
 # trim and measurement tests beside every configuration whole
-# The short runs go beside the models configuration's, and each one's output
-# is printed whole once it ends.
+# The short runs go beside the models configuration's, and their output
+# comes a line at a time, so a long run is never silent.
 test: pending layout
-	@$(MAKE) -f $(firstword $(MAKEFILE_LIST)) --no-print-directory -j 3 --output-sync=target pytest runs
+	@$(MAKE) -f $(firstword $(MAKEFILE_LIST)) --no-print-directory -j 3 --output-sync=line pytest runs
 
 pytest:
 	python3 -m pytest -q tests
 
 signoff: pending layout
-	@$(MAKE) -f $(firstword $(MAKEFILE_LIST)) --no-print-directory -j 2 --output-sync=target runs
+	@$(MAKE) -f $(firstword $(MAKEFILE_LIST)) --no-print-directory -j 2 --output-sync=line runs
 
 pending:
 	@echo "signoff/pending:"
