@@ -188,3 +188,35 @@ At fast_hot the series rhigh is 151 kOhm and Gm2 reaches its knee at about 1.5 u
 
 The hold_step deck's step limit was raised from 20 us to 100 us to shorten CI. At typical, 1 nF and the 10 us ramp the peak moved by 0.5 % and the run took two thirds of the time, but in the CI run at 6d22395 the deck at slow_cold, 100 nF and the 10 us ramp stopped at 1.83 ms with "timestep too small", where the fast mode fades. At 20 us and at 50 us the same deck ran through (0.318 V). The deck is back at 20 us.
 
+
+## 43. Shorter transients in hold_step, hold_open and recovery
+
+The hold_step deck spent most of its time in the tick source, which put about 4,400 steps into the first 10 us of the 10 us ramps, and in its 20 us limit over the whole 100 ms. It now has breakpoints every tramp/250 up to 30 % of the ramp and every tramp/1000 from there to its end (100 ns at least), every 50 us for 5 ms after the ramp, and a 100 us limit after that. The 24 runs took 704 s in place of 2146 s, the two known misses read 0.576615 and 0.719369 V as before, and the 1 nF peaks on the 10 us ramp came within 0.05 % of a run at a 1 us limit (the 20 us deck read 0.16 to 0.35 % high). These were tried and not kept:
+
+| Change | Result |
+|---|---|
+| breakpoints every tramp/500 through the ramp | typical, 10 nF, 10 ms ramp stopped at the power-good trip (5.42 ms, timestep too small at node vref) |
+| every tramp/250 throughout, nothing after the ramp, 200 us limit | fast_hot, 1 nF, 10 ms ramp stopped at the trip, and the 1 nF peaks read 0.2 to 0.95 % high |
+| `itl4=40` | neither stopped run went through |
+| 200 us or 500 us limit late in the run | the fast_hot 10 nF ring ratio moved by 3.8 % and 19 % |
+| fine breakpoints ending 0.5 ms after power-good | 19 to 26 s a run, but the fast_hot 1 nF peak read 0.19 % high and the typical late figure 0.73 % high against a 2 us reference |
+
+The hold_open deck keeps its 0.2 us step from the start of the burst to 20 us after it, with a 0.3 us limit elsewhere, about 22 steps a period at 150 kHz, so that method=gear does not damp an oscillation of the hold's inductance away (406 s to 322 s for the three runs). A 0.5 us limit gave the same figures but only 13 steps a period, and is not used. In the recovery deck a 100 us limit with 50 us breakpoints around the pull and the release stopped nine of its 12 runs at the hold's trigger 6.5 to 10.6 ms into the pull (timestep too small), so that deck keeps its 20 us limit.
+
+## 44. Cost of the operating point
+
+Half of CI's CPU time goes to operating points found by dynamic gmin stepping, 2,000 to 6,500 Newton iterations each. To measure it, 85 operating-point decks were cut from the run folders of the CI run at dd18714 (every bench and corner, references and conditions of the trim among them), each run alone with `set ngdebug`, which prints every gmin step. Main took 217,506 iterations and 10 of the decks fell back to the transient operating point. The steps pile up in three decades of gmin: 1e-11 (the hold's timer, held low by a hundred times the gmin current that the trigger's PMOS diode draws, until gmin falls under about 2.6e-11), 1e-8 (the power-good detector's 50 nA node good, then PG and PGB) and 1e-7 to 1e-6 (the bias, the core's bound comparators and the detector's input). Operating points taken with `.option rshunt` either side of a failing gmin showed which nodes moved there. The table gives the whole suite with blocks replaced by ideal parts, to show what each costs, and the detector variants that were tried.
+
+| Variant | Iterations | Fallbacks |
+|---|---|---|
+| driver as on main | 217,506 | 10 |
+| PG and PGB from ideal sources | 189,624 | 4 |
+| the hold's timer held at its rest by an ideal source | 157,807 | 5 |
+| the hold as a 220 kOhm resistor | 134,732 | 4 |
+| the hold as a 220 kOhm resistor, PG and PGB ideal | 119,018 | 0 |
+| detector with good pulled up by a PMOS gated from n1 | 229,740 | 17 |
+| the same, hold as a resistor | 147,452 | 14 |
+| good's pull-up at 5 nA, hold as a resistor | 155,259 | 11 |
+| no hysteresis switch, hold as a resistor | 119,516 | 5 |
+
+A stronger node good moves the detector's trip into the gmin range where the core's bias and comparators settle, and the fallbacks rise; a weaker one moves it later with no gain. Which decks fall back changes from variant to variant, so a variant is judged on the whole suite and never on a few decks. The detector stays as it is.
