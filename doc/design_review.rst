@@ -650,7 +650,12 @@ untrimmed error of 5.6 to 10% at these corners is the rppd spread that the
 trim takes out. No figure is past the design targets of 60 deg and -45 dBc.
 
 The least phase margin is 65.3 deg at fastest_loop, code 31, VIN at VREF + 0.2
-V, and the least gain margin 14.1 dB at the same point. At rest the least
+V, and the least gain margin 14.1 dB at the same point. The loop bench alone
+was run again at fastest_loop with the power-good detector, the steering and
+the clamped hold in place (codes 0 and 31, VIN at VREF and either peak): 65.7
+deg and 14.0 dB at the same point, and at least 73.4 deg and 14.7 dB at code 0.
+One of those six operating points came from the transient fallback (code 0,
+VIN at VREF + 0.2 V), where the trim pins held their code. At rest the least
 phase margin is 66.6 deg, at the same corner. At code 0 every corner keeps at
 least 72.9 deg and 14.8 dB. The least THD margin is at IBIAS 8 uA: -48.4 dBc
 at fast_hot and -48.9 dBc at slow_cold. The power-up glitch is largest at
@@ -1148,8 +1153,11 @@ about 0.1 V past Gm2's full correction.
      - Project row hold_recovery (pulled to AVSS and to AVDD through
        100 kOhm for 20 ms, then 1 nF and 10 nF electrodes): 0.20 to 2.69 ms, the longest at fast_hot into 10 nF after the pull to
        AVSS. The
-       lead-off record (`make leadoff`): not run to completion, because the record ran for 81 minutes at typical
-       with its 0.5 us step limit and gave no figure.
+       lead-off record (`make leadoff`, typical, 86 minutes): vc walks
+       26 mV/ms and stands at -0.410 V after 30 ms, inside the clamps, so the
+       fast mode never starts; after the reconnection IOUT - VREF peaks at
+       1.37 V and is still 0.68 V 10 ms later. That case is open in
+       signoff/pending (doc/failures.md, failure 46).
    * - E3
      - The operating point was found only by the transient fallback, which
        left the hold in its fast mode for a plain AC deck.

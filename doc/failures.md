@@ -220,3 +220,19 @@ Half of CI's CPU time goes to operating points found by dynamic gmin stepping, 2
 | no hysteresis switch, hold as a resistor | 119,516 | 5 |
 
 A stronger node good moves the detector's trip into the gmin range where the core's bias and comparators settle, and the fallbacks rise; a weaker one moves it later with no gain. Which decks fall back changes from variant to variant, so a variant is judged on the whole suite and never on a few decks. The detector stays as it is.
+
+## 45. Hold timer that rests at AVSS
+
+The timer and the trigger were redrawn so that the timer rests at AVSS, where gmin agrees with it, is preset to AVDD until power-good, and gates the fast current through an NMOS device, with the trigger taking the clamp current from a rest reference rather than from a PMOS diode whose gmin current it multiplies. Each variant was judged on the 85-deck suite of failure 44 (main: 217,506 iterations, 10 fallbacks). The best, 165,671 iterations and 6 fallbacks, is close to the 157,807 of the timer held at its rest, but fallbacks moved to other decks and an earlier variant (173,214 and 11) let the zout deck's plain `ac` fall back at typical. The trigger still fires on vc at a clamp, and the slow Gm1 can push only its 1.6 nA tail against the gmin pull on vc (about 1.6 nA at gmin 1e-9), so the fast mode still switches somewhere between gmin 1e-9 and 1e-11. The hold's rows were not run through on any of these variants before CI, so none is in the driver.
+
+| Variant | Iterations | Fallbacks |
+|---|---|---|
+| first inverted timer | 248,532 | 13 |
+| with a rest reference for the trigger | 214,067 | 17 |
+| fast current gated by an NMOS from the timer | 173,214 | 11 |
+| the same, resized | 165,671 | 6 |
+| the same, another trigger level | 177,556 | 7 |
+
+## 46. Lead-off of 30 ms with the sine running
+
+The lead-off record (`make leadoff`, typical, 100 kHz sine, 10 pF of lead, then two 10 nF electrodes with 1 kOhm, on the circuit of d95e299, which this work leaves unchanged, 86 minutes) shows vc walking 26 mV/ms away from REF and standing at -0.410 V after 30 ms, inside the clamps (the least was -0.434 V), so the level trigger never fired and the fast mode did not start. After the reconnection IOUT - VREF peaked at 1.37 V and was still 0.68 V at the end of the run, 10 ms later, so the hold came back in its slow mode, as in the review's finding E2. No row holds this case yet, and it stands in signoff/pending.
