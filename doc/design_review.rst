@@ -1185,8 +1185,10 @@ about 0.1 V past Gm2's full correction.
        the trim's amplitude runs take 100 steps a period and repeat the
        reference on the first sample only, the linearity runs 200 steps a
        period, and the bound's mismatch samples run the DC sweep alone.
-     - CI time printed by .ci/run: 1940 s of `make test` on a clean clone
-       (32 min 24 s in all), above the 20 minutes aimed at. The 120 trim
+     - CI time printed by .ci/run at eb8a70c: 1854 s of `make test` on a
+       clean clone, above the 20 minutes aimed at, after shorter hold_step,
+       hold_open and loop benches (doc/failures.md, failures 43 and 44).
+       Earlier, at bc83ed9: 1940 s. The 120 trim
        runs take 4261 s of CPU and the 24 hold_step runs 1852 s. The
        compliance sweep from the operating point takes about 30 s a run,
        where the fallbacks had taken it to 245 to 480 s at slow_cold.

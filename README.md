@@ -63,6 +63,7 @@ The table below lists every row of the specification and the project's own rows.
 | x_range (project) | at least 0.3 V | | 0.370 V | slow_cold, code 0 | extracted core |
 | tail_headroom (project) | at least 0.2 V | | 0.41 V | slow_cold | extracted core |
 | ladder_tc (project) | within 170 ppm/K | -0.6 ppm/K | -16.8 ppm/K | fast_hot | ladder schematic |
+| ladder_middle (project) | 9.7 to 10.3 kOhm | 9.99 kOhm | | typical only | ladder schematic |
 | powerup_glitch (project) | at most 20 µA | 0.14 µA | 0.16 µA | slow_cold, IBIAS ramped with AVDD | extracted core |
 | powerup_current (project) | at most 1 µA | 0.006 µA | 0.157 µA | slow_cold, 10 µs ramp | extracted core |
 | compliance_zout (project) | at least 100 kOhm | 195 kOhm | 127 kOhm | fast_hot, code 0, VIN at VREF + 0.2 V | extracted core |
@@ -106,7 +107,7 @@ Two commands serve day to day.
 | Command | What it does |
 |---|---|
 | `make` | runs the main bench (function) at typical and prints its figures |
-| `make test` | runs the tests in tests/ with pytest, builds the layout, then `signoff run` on each configuration in signoff/ |
+| `make test` | prints signoff/pending, builds the layout, then runs the tests in tests/ with pytest and `signoff run` on each configuration in signoff/, three at a time, so that the short ones run beside the long models configuration |
 
 The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice, KLayout, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows or parts stand in signoff/pending, the run ends `SIGNOFF OPEN`.
 
@@ -132,21 +133,17 @@ The sources are arranged as follows.
 
 ## 7. CI
 
-.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, installs Debian's Icarus Verilog if the machine has none, checks that ngspice, KLayout, signoff, iverilog and vvp are on the machine, then calls `make test`. The final CI run of 2026-12-24, at commit bc83ed9, was made by .ci/run in a fresh clone with an empty HOME on the 8-core machine, with shared/ beside it. It exited 0 after 1944 s, of which `make test` took 1940 s, above the 20 minutes aimed at. pytest gave 155 passed. `signoff run signoff/cirque_excite.toml` ended `SIGNOFF OPEN`: the lock compared (PASS), 34 of 35 spec items met in 1781 s with hold_step_excursion on the pending list, and both planted faults caught. `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS`, with DRC, LVS, extraction and zout_1meg_core met and the layout fault caught. After that run only documents, the wording of signoff/pending and comments in circuit/excite_hold.sp, circuit/excite_pgood.sp and circuit/excite_steer.sp changed, and .ci/run was run once more on the final commit (see below).
+.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, installs Debian's Icarus Verilog if the machine has none, checks that ngspice, KLayout, signoff, iverilog and vvp are on the machine, then calls `make test`. The final CI run of 2026-12-24, at commit eb8a70c, was made by .ci/run in a fresh clone with an empty HOME on the 8-core machine, with shared/ beside it. It exited 0 after 1859 s, of which `make test` took 1854 s, still above the 20 minutes aimed at. pytest gave 155 passed. `signoff run signoff/cirque_excite.toml` ended `SIGNOFF OPEN`: 35 of 36 spec items met in 1813 s with hold_step_excursion on the pending list (0.577 V at typical and 0.719 V at fast_hot, as before), both planted faults caught in 37 s, and ten benches noted with operating points from the transient fallback. `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS`. After that run only documents and signoff/pending changed.
 
-The final commit, dd18714, was checked by .ci/run once more, in a fresh clone with shared/ linked beside it and an empty HOME: exit 0, `make test` 1995 s, pytest 155 passed, `SIGNOFF OPEN` for cirque_excite (34 of 35 spec items, hold_step_excursion pending, both faults caught) and `SIGNOFF PASS` for excite_core. The figures of section 3 checked against its values.csv are unchanged (hold_step_excursion 0.577 V at typical and 0.719 V at fast_hot into 1 nF on the 10 ms ramp, and every other row as in the run at 6d22395, which had the same circuit). Only documents changed after it.
-
-The table below gives the benches that took the most CPU time in the run at bc83ed9, from the times of their run folders.
+The hold_step, hold_open and loop benches were shortened and the ladder fault now runs the ladder bench (doc/failures.md, failure 43), which took about 1,800 s of CPU out of those benches, but the other benches ran slower beside the short configuration and pytest, and the spec stage used 14,100 s of CPU against 13,900 s before. Half of it is operating points found by gmin stepping (failure 44). The table below gives the benches that took the most CPU time in the run at eb8a70c, from the times of their run folders.
 
 | Bench | Runs | CPU time | Longest run |
 |---|---|---|---|
-| trim | 120 | 4261 s | 114 s (typical, -20 C, 3.6 V, sample 8) |
-| hold_step | 24 | 1852 s | 132 s (slow_cold, 10 nF, 10 µs ramp) |
-| overrange | 22 | 1235 s | 137 s (typical, code 31, 100 Ohm) |
-| dc | 33 | 1081 s | 57 s (slow_cold, sample 5) |
-| loop | 27 | 959 s | 71 s (slow_cold, code 0, vin_dc +0.2 V) |
-
-The longest single run is hold_open at slow_cold (184 s). Each trim run takes about 35 s, most of it in two operating points that converge only by gmin stepping; signoff notes the runs whose operating point came from the transient fallback, and signoff/pending lists them.
+| trim | 120 | 4705 s | 127 s (typical, -20 C, 3.6 V, sample 8) |
+| overrange | 22 | 1590 s | 165 s (typical, code 31, 100 Ohm) |
+| dc | 33 | 1181 s | 60 s (typical, sample 7) |
+| hold | 30 | 988 s | 87 s (typical, sample 3) |
+| hold_step | 24 | 863 s | 75 s (slow_cold, 1 uF, 10 ms ramp) |
 
 ## 8. Current bound, hold circuit and power-good
 
