@@ -223,7 +223,7 @@ A stronger node good moves the detector's trip into the gmin range where the cor
 
 ## 45. Hold timer that rests at AVSS
 
-The timer and the trigger were redrawn so that the timer rests at AVSS, where gmin agrees with it, is preset to AVDD until power-good, and gates the fast current through an NMOS device, with the trigger taking the clamp current from a rest reference rather than from a PMOS diode whose gmin current it multiplies. Each variant was judged on the 85-deck suite of failure 44 (main: 217,506 iterations, 10 fallbacks). The best, 165,671 iterations and 6 fallbacks, is close to the 157,807 of the timer held at its rest, but fallbacks moved to other decks and an earlier variant (173,214 and 11) let the zout deck's plain `ac` fall back at typical. The trigger still fires on vc at a clamp, and the slow Gm1 can push only its 1.6 nA tail against the gmin pull on vc (about 1.6 nA at gmin 1e-9), so the fast mode still switches somewhere between gmin 1e-9 and 1e-11. The hold's rows were not run through on any of these variants before CI, so none is in the driver.
+The timer and the trigger were redrawn so that the timer rests at AVSS, where gmin agrees with it, is preset to AVDD until power-good, and gates the fast current through an NMOS device, with the trigger taking the clamp current from a rest reference rather than from a PMOS diode whose gmin current it multiplies. Each variant was judged on the 85-deck suite of failure 44 (main: 217,506 iterations, 10 fallbacks). The best, 165,671 iterations and 6 fallbacks, is close to the 157,807 of the timer held at its rest, but fallbacks moved to other decks and an earlier variant (173,214 and 11) let the zout deck's plain `ac` fall back at typical. The trigger still fires on vc at a clamp, and the slow Gm1 can push only its 1.6 nA tail against the gmin pull on vc (about 1.6 nA at gmin 1e-9), so the fast mode still switches somewhere between gmin 1e-9 and 1e-11. The rows were run on the best variant after CI, at all three corners: hold_step into 1 nF on the 10 ms ramp rose to 0.591 V at typical, the fast_hot 10 ms power-up run stopped at the trip (timestep too small), and hold_open_settled at fast_hot rose from about 5e-6 to 1.78 mV. A resized sink mended those two but compliance_zout then read -109.6 kOhm at fast_hot (a step where the new trigger engages in the DC sweep) and the suite gave 205,608 iterations and 14 fallbacks. None is in the driver.
 
 | Variant | Iterations | Fallbacks |
 |---|---|---|
