@@ -1199,3 +1199,9 @@ about 0.1 V past Gm2's full correction.
      - Not changed: the bound's tails are inside the drawn core, and smaller
        ones come with the drawing of the whole macro.
      - supply_current: 247.4 uA at typical.
+   * - E8
+     - The datasheet kept figures of the design before the bound and the hold.
+     - minor
+     - Sections 4, 5, 8 and 9 take the CI run's figures or withdraw them. Pin
+       tables state VREF's sequence.
+     - Read against the README, sections 3 and 4.

@@ -30,17 +30,17 @@ The macro has eleven pins. TRIM4..TRIM0 are static while the driver runs. IOUT's
 
 | Pin | Direction | Range | Nominal | Function |
 |---|---|---|---|---|
-| AVDD | supply | 3.0 to 3.6 V | 3.3 V | positive supply, 243 µA at typical while driving (CI run, section 3) |
+| AVDD | supply | 3.0 to 3.6 V | 3.3 V | positive supply, supply current in section 3 |
 | AVSS | ground | 0 V | 0 V | ground and substrate |
 | VIN | input | VREF ± 200 mV peak, 10 kHz to 1 MHz | VREF ± 200 mV | excitation voltage, from 1 kOhm or less |
-| VREF | input | AVDD / 2 | 1.65 V | mid-rail reference and ladder return, from 10 Ohm or less, carries up to 83 µA peak (design review record, section 3.1) |
+| VREF | input | AVDD / 2 | 1.65 V | mid-rail reference and ladder return, from 10 Ohm or less, carries up to 83 µA peak (design review record, section 3.1). It must be at AVDD / 2 whenever AVDD and IBIAS are up, because power-good does not watch VREF. |
 | IBIAS | input | 8 to 12 µA | 10 µA | bias current sunk by the macro |
 | TRIM4..TRIM0 | input | 0 or AVDD | code 16 | trim code, AVDD-level CMOS, TRIM4 is the most significant bit |
 | IOUT | output | VREF ± 0.5 V (compliance) | 20 µA peak | excitation current, (VIN - VREF) / R_SEL |
 
 ## 3. Results
 
-The table below lists every row of the specification and the project's own rows. Typical is the figure at typical (tt, 3.3 V, 27 C), or the median where typical gives several codes, conditions, frequencies or samples. Worst is taken over the three corners (typical, slow_cold: ss, 3.0 V, -20 C, fast_hot: ff, 3.6 V, 85 C) and over ten fixed-seed mismatch samples where the row has them. Every figure was made by `signoff run signoff/cirque_excite.toml` in the CI run at commit bc83ed9 described in section 7, on the extracted layout of excite_core (capacitance only) with excite_bias, excite_ladder, excite_hold, excite_pgood, excite_steer and the top level as schematics, except zout_1meg_core, which comes from `signoff run signoff/excite_core.toml` in the same run, and the model rows, which come from the real-number model in the same run.
+The table below lists every row of the specification and the project's own rows. Typical is the figure at typical (tt, 3.3 V, 27 C), or the median where typical gives several codes, conditions, frequencies or samples. Worst is taken over the three corners (typical, slow_cold: ss, 3.0 V, -20 C, fast_hot: ff, 3.6 V, 85 C) and over ten fixed-seed mismatch samples where the row has them. Every figure was made by `signoff run signoff/cirque_excite.toml` in the CI run of 2026-12-24 at commit bc83ed9, on the extracted layout of excite_core (capacitance only) with excite_bias, excite_ladder, excite_hold, excite_pgood, excite_steer and the top level as schematics. zout_1meg_core comes from `signoff run signoff/excite_core.toml` and the model rows from the real-number model, both in the same run. ladder_middle comes from the later CI run at eb8a70c of section 7, which has the same circuits.
 
 | Row | Limit | Typical | Worst | Where | Netlist |
 |---|---|---|---|---|---|
@@ -92,7 +92,7 @@ The two rows below hold the bound's tightest cases over ten fixed-seed mismatch 
 | overrange_mismatch (project) | at most 50 µA | 43.78 µA | fast_hot, code 0, 100 Ohm |
 | linearity_mismatch (project) | at most 0.5 % | 0.0109 % | fast_hot, 100 kHz |
 
-Every row is met except hold_step_excursion into 1 nF on the 10 ms supply ramp, which stands in signoff/pending with three recorded attempts (doc/failures.md, failures 32 and 39). What is not built or not met yet is listed in signoff/pending, which CI prints. The crossing and mismatch runs of the design review record, sections 4 and 5, were made before the current bound and the hold; only the loop at the fastest crossing was run again since (65.7 deg and 14.0 dB, `signoff sim crossing/crossing.toml loop --corner fastest_loop`), and it was not run again with the power-good detector. The datasheet, doc/datasheet.md, gives the typical curves, the trim procedure, the real-number model and the trim yield of the model's records; its curves still come from the CI run at commit 00264af, before the bound and the hold.
+Every row is met except hold_step_excursion into 1 nF on the 10 ms supply ramp, which stands in signoff/pending with three recorded attempts (doc/failures.md, failures 32 and 39). What is not built or not met yet is listed in signoff/pending, which CI prints. The crossing and mismatch runs of the design review record, sections 4 and 5, were made before the current bound and the hold. Only the loop at the fastest crossing was run again with the power-good detector, the steering and the clamped hold in place (65.7 deg and 14.0 dB at code 31, VIN at VREF + 0.2 V, `signoff sim crossing/crossing.toml loop --corner fastest_loop`). The datasheet, doc/datasheet.md, gives these figures with the typical curves, the trim procedure and the real-number model. Its curves and the model's records still come from runs on the design before the bound and the hold.
 
 ## 4. Layout
 
@@ -151,4 +151,4 @@ The bound watches the compensation copy's output, which stands at the stage's ne
 
 The hold is a 220 kOhm rhigh in series with a lossless gyrator inductor of about 450 H. Two subthreshold clamps bound its integrator node within about 0.5 V of VREF, the knee of the correction transconductor, and their current drains the fast-mode timer, so the fast mode (inductance about thirty times lower) runs while the integrator sits on a clamp and for about 2 ms after power-good, and fades out without a switch. The power-good detector excite_pgood rises once the bias current flows and the supply covers one V_SG, an rppd drop and one V_GS, with hysteresis. Until then excite_steer sends the core's Z current to VREF and the hold's timer is held at its start. Their design is in the design review record, section 8.
 
-In the CI run of section 7, power-good held IOUT within 0.157 µA of zero on supply ramps of 10 µs, 1 ms and 10 ms (powerup_current), the hold came back within 0.45 V of VREF 0.20 to 2.69 ms after IOUT was pulled to a rail for 20 ms (hold_recovery, 36 to 40 ms before the clamps), and the zout deck's `ac`, with no `op` before it and ngspice's default gmin, measured the slow mode at every corner (at least 26.7 MOhm at 10 kHz). dc_output_current is at most 0.27 µA, phase_margin at least 72.7 deg, thd_1meg at most -53.5 dBc and supply_current 247.4 µA. The drawn core is unchanged and measures 78.76 µm by 565.11 µm. Still open, and listed in signoff/pending: the hold step into 1 nF on a 10 ms supply ramp, which peaks at 0.72 V because power-good rises at 1.4 to 2.2 V of supply, where the hold cannot yet sink the 1 µA error; the hold's offset term at fast_hot; the model's output admittance; and the operating points that still come only from ngspice's transient fallback, in about a quarter of the trim runs and in some runs of eight other benches. The lead-off record (`make leadoff`) was started once and gave no figure in 81 minutes at typical.
+In the CI run at bc83ed9 (section 3), power-good held IOUT within 0.157 µA of zero on supply ramps of 10 µs, 1 ms and 10 ms (powerup_current), the hold came back within 0.45 V of VREF 0.20 to 2.69 ms after IOUT was pulled to a rail for 20 ms (hold_recovery, 36 to 40 ms before the clamps), and the zout deck's `ac`, with no `op` before it and ngspice's default gmin, measured the slow mode at every corner (at least 26.7 MOhm at 10 kHz). dc_output_current is at most 0.27 µA, phase_margin at least 72.7 deg, thd_1meg at most -53.5 dBc and supply_current 247.4 µA. The drawn core is unchanged and measures 78.76 µm by 565.11 µm. Still open, and listed in signoff/pending: the hold step into 1 nF on a 10 ms supply ramp, which peaks at 0.72 V because power-good rises at 1.4 to 2.2 V of supply, where the hold cannot yet sink the 1 µA error; the hold's offset term at fast_hot; the model's output admittance; the operating points that still come only from ngspice's transient fallback, in 38 of the 120 trim runs and in some runs of the other benches that signoff/pending names; and the recovery after a lead-off, where the lead-off record (`make leadoff`, typical) leaves IOUT - VREF at 0.68 V 10 ms after the reconnection.

@@ -1,6 +1,6 @@
 # cirque-excite datasheet
 
-cirque-excite is a trimmed excitation current driver for the bioimpedance channel of a wearable body-composition chip, built as a hard macro in IHP SG13G2 from sg13_hv MOS devices, rppd and rhigh resistors and cap_cmim capacitors. A 200 mV peak sine on VIN about the mid-rail reference VREF leaves IOUT as a 20 µA peak current into tissue, with an output impedance of at least 195 kOhm at 1 MHz over the corners (CI run, section 5). The amplitude is set by a 5-bit rppd trim ladder, trimmed once on the tester at 27 C and 3.3 V. The macro runs from one 3.0 to 3.6 V supply from -20 to 85 C.
+cirque-excite is a trimmed excitation current driver for the bioimpedance channel of a wearable body-composition chip, built as a hard macro in IHP SG13G2 from sg13_hv MOS devices, rppd and rhigh resistors and cap_cmim capacitors. A 200 mV peak sine on VIN about the mid-rail reference VREF leaves IOUT as a 20 µA peak current into tissue, with an output impedance of at least 1350 kOhm at 1 MHz over the corners (CI run, section 5). The amplitude is set by a 5-bit rppd trim ladder, trimmed once on the tester at 27 C and 3.3 V. The macro runs from one 3.0 to 3.6 V supply from -20 to 85 C.
 
 ## 1. Description
 
@@ -8,24 +8,24 @@ The driver is a second-generation current conveyor (CCII) whose conveyed Z outpu
 
     I(IOUT) = (V(VIN) - V(VREF)) / R_SEL,    R_SEL = 10 kOhm x (1 + (TRIM - 16) / 80)
 
-The OTA's output branch drives both gates of the class-AB output stage, with a floating class-AB pair between them that stays in strong inversion over the whole swing. The output devices supply the ladder current at X, and cascoded replicas on the same gates copy it to Z. The loop is compensated by Miller capacitors on a copy of the output stage, twice its size, that drives its own rppd load to VREF, so no compensation current flows into X or is copied to IOUT. The tap is sensed through a transmission-gate tree that carries no current, so the switches' resistance does not enter the amplitude. A hold circuit, excite_hold (a 220 kOhm rhigh in series with a gyrator inductor of about 450 H, with clamps on its integrator), holds IOUT inside its compliance when the electrodes block DC, and a window on the compensation copy bounds the output current at about 44 µA when VIN sits past its range. A power-good detector, excite_pgood, keeps the core's output steered to VREF by excite_steer until the bias and the supply are up. Their figures, from the CI run at bc83ed9, are in the README, sections 3 and 8, and take the place of this sheet's older figures where the two differ.
+The OTA's output branch drives both gates of the class-AB output stage, with a floating class-AB pair between them that stays in strong inversion over the whole swing. The output devices supply the ladder current at X, and cascoded replicas on the same gates copy it to Z. The loop is compensated by Miller capacitors on a copy of the output stage, twice its size, that drives its own rppd load to VREF, so no compensation current flows into X or is copied to IOUT. The tap is sensed through a transmission-gate tree that carries no current, so the switches' resistance does not enter the amplitude. A hold circuit, excite_hold (a 220 kOhm rhigh in series with a gyrator inductor of about 450 H, with clamps on its integrator), holds IOUT inside its compliance when the electrodes block DC, and a window on the compensation copy bounds the output current at about 44 µA when VIN sits past its range. A power-good detector, excite_pgood, keeps the core's output steered to VREF by excite_steer until the bias and the supply are up.
 
-The OTA and the CCII are drawn as one cell, excite_core. The bias block excite_bias, the ladder excite_ladder and the top level cirque_excite are schematics.
+The OTA and the CCII, with the current bound, are drawn as one cell, excite_core. The bias block excite_bias, the ladder excite_ladder, excite_hold, excite_pgood, excite_steer and the top level cirque_excite are schematics.
 
 ```
-             +------------------------------------------+   Z
-  VIN ------>| INP            excite_core               |------+--> IOUT
-             |  folded-cascode OTA -> Y, ng              |      |
-      +----->| INN  class-AB control, output devices     |     excite_hold
-      |      |      compensation copy -> REF             |      |
-      |      +-------------------+-----------------------+      |
-      |                          | X                            |
-      |      +-------------------+-----------------------+      |
-      +------| SENSE    excite_ladder          TOP        |      |
-             |  tap tree <- TRIM4..TRIM0                  |      |
-             |                                 REF -------+------+--- VREF
+             +------------------------------------------+  Z   +-------------+
+  VIN ------>| INP            excite_core               |----->| excite_steer|---+--> IOUT
+             |  folded-cascode OTA -> Y, ng              |      |  PG: IOUT   |   |
+      +----->| INN  class-AB control, output devices     |      |  else: VREF |  excite_hold
+      |      |      compensation copy -> REF             |      +------+------+   |
+      |      +-------------------+-----------------------+             |          |
+      |                          | X                                   PG, PGB    |
+      |      +-------------------+-----------------------+             |          |
+      +------| SENSE    excite_ladder          TOP        |      +------+------+   |
+             |  tap tree <- TRIM4..TRIM0                  |      | excite_pgood|   |
+             |                                 REF -------+------+-------------+---+--- VREF
              +--------------------------------------------+
-  IBIAS ---> excite_bias ---> VBP VCP VCN VBN (core)
+  IBIAS ---> excite_bias ---> VBP VCP VCN VBN (core, hold, power-good)
 ```
 
 ## 2. Pins
@@ -37,7 +37,7 @@ The macro has eleven pins, listed below. TRIM4..TRIM0 are static while the drive
 | AVDD | supply | 3.0 to 3.6 V | 3.3 V | positive supply |
 | AVSS | ground | 0 V | 0 V | ground and substrate |
 | VIN | input | VREF ± 200 mV peak, 10 kHz to 1 MHz | VREF ± 200 mV | excitation voltage, from a source of 1 kOhm or less |
-| VREF | input | AVDD / 2 | 1.65 V | mid-rail reference and ladder return, from a source of 10 Ohm or less |
+| VREF | input | AVDD / 2 | 1.65 V | mid-rail reference and ladder return, from a source of 10 Ohm or less. It must be at AVDD / 2 whenever AVDD and IBIAS are up, because power-good does not watch VREF. |
 | IBIAS | input | 8 to 12 µA | 10 µA | bias current sunk by the macro |
 | TRIM4..TRIM0 | input | 0 or AVDD | code 16 | trim code, AVDD-level CMOS, TRIM4 the most significant bit |
 | IOUT | output | VREF ± 0.5 V (compliance) | 20 µA peak | excitation current |
@@ -57,48 +57,87 @@ The figures of section 5 hold under the conditions below. The corners of the sig
 | Load on IOUT | Cole tissue model with 20 nF electrodes, 1 to 5 kOhm, up to 100 pF | per bench, section 5 |
 | VIN | VREF ± 200 mV peak, 10 kHz to 1 MHz | 100 kHz and 1 MHz |
 
+
 ## 4. Figures and their runs
 
 Every figure names the run that made it and the netlist that run simulated. The runs are these:
 
 | Run | Command | Netlist |
 |---|---|---|
-| CI | `signoff run signoff/cirque_excite.toml` in the final CI run of 2026-12-23 at commit 00264af, three corners, ten fixed-seed mismatch samples where a row has them | extracted excite_core (capacitance only), schematic excite_bias, excite_ladder and top level |
+| CI | `signoff run signoff/cirque_excite.toml` in the CI run of 2026-12-24 at commit bc83ed9, three corners, ten fixed-seed mismatch samples where a row has them | extracted excite_core (capacitance only), with excite_bias, excite_ladder, excite_hold, excite_pgood, excite_steer and the top level as schematics |
 | CI core | `signoff run signoff/excite_core.toml` in the same CI run | extracted excite_core alone |
-| crossing | `make crossing` of 2026-12-23, twelve crossing corners and slow_cold, no mismatch (design review record, section 4) | as CI |
-| mismatch | `make mismatch` of 2026-12-23, 100 samples at typical and slow_cold (design review record, section 5) | as CI |
-| plots | `make plots` of 2026-12-23 (section 6) | as CI |
-| model | `make model-codes`, `make model-frequency` and `make trim-yield` of 2026-12-23 (sections 7 and 8) | the real-number model, with parameters from the model bench on the CI netlist |
+| CI at eb8a70c | both configurations in the CI run of 2026-12-24 at commit eb8a70c, with the same circuits as bc83ed9 and shorter hold_step, hold_open and loop benches | as CI |
+| layout | `make layout` and `signoff run signoff/excite_core.toml --only drc,lvs` at commit e0befb9, with the same layout and core netlist as the CI runs | layout/excite_core.py, circuit/excite_core.sp |
+| fastest loop | `signoff sim crossing/crossing.toml loop --corner fastest_loop` of 2026-12-24, codes 0 and 31, VIN at VREF and either peak (design review record, section 4) | as CI |
+| crossing | `make crossing` of 2026-12-23, twelve crossing corners and slow_cold, no mismatch (design review record, section 4) | the design of 2026-12-23 before the current bound, the hold and power-good, extracted core with excite_bias and excite_ladder as schematics |
+| mismatch | `make mismatch` of 2026-12-23, 100 samples at typical and slow_cold (design review record, section 5) | as crossing |
+| plots | `make plots` of 2026-12-23 (section 6) | as crossing, except the impedance curve, drawn again on 2026-12-23 with the first hold, before its clamps, power-good and the steering |
+| model | `make model-codes`, `make model-frequency` and `make trim-yield` of 2026-12-23 (section 7) | the real-number model, with parameters from the model bench on the design before the current bound, the hold and power-good |
+
+The figures of sections 5, 8, 9 and 10 come from the first five runs, which simulate the design as it stands. The curves of section 6, the trim yield of section 7 and the model's records in doc/records come from the last four, made on the design before the current bound, the hold and power-good, and have not been made again.
 
 ## 5. Electrical characteristics
 
-The table below gives each row of the specification and each of the project's own rows. Min, Typ and Max are taken over the CI run: the three corners, and the ten fixed-seed mismatch samples where a row has them. Typ is the figure at typical, or the median where typical gives several (codes, conditions, frequencies or samples). The last column gives the worst figure of the runs outside CI, where they cover the row, with its run and corner. Every figure comes from the extracted core with excite_bias, excite_ladder and the top level as schematics, except R_SEL's drift (ladder schematic alone) and the model's rows (the real-number model). signoff labels these rows "met on the schematic" because the bias block and the ladder are schematics. The core in every run is the extracted netlist.
+The tables below give each row of the specification and each of the project's own rows from the CI run at bc83ed9, except ladder_middle, which comes from the CI run at eb8a70c. Typical is the figure at typical (tt, 3.3 V, 27 C), or the median where typical gives several codes, conditions, frequencies or samples. Worst is taken over the three corners (typical, slow_cold and fast_hot, section 3) and over the ten fixed-seed mismatch samples where the row has them, and the last column names the case that gives it. The core is the extracted netlist in every run. The ladder rows simulate the ladder's schematic alone, hold_impedance and hold_capacitance the hold's schematic alone, and the model rows the real-number model.
 
-| Parameter | Conditions | Limit | Min | Typ | Max | Worst outside CI |
-|---|---|---|---|---|---|---|
-| Amplitude error after trim (amplitude_trimmed) | trimmed at 27 C and 3.3 V, held at 3.0 and 3.6 V, -20 and 85 C, 100 kHz into 1 kOhm | at most 3 % | 0.006 % | 0.137 % | 0.689 % | 0.771 % (mismatch, slow_cold, 3.0 V, 85 C); 0.852 % (model, trim yield of 1000 parts) |
-| Amplitude error before trim (untrimmed_spread) | code 16, 27 C, 3.3 V, 100 kHz into 1 kOhm | reported | -9.19 % | -1.25 % | +7.95 % | -9.23 % (mismatch, slow_cold); +8.17 % (plots, fast_hot) |
-| Amplitude error into the Cole load (function_typical) | code 16, typical, 10 kHz, 100 kHz and 1 MHz | at most 3 % | 0.46 % | 0.57 % | 1.71 % | |
-| Amplitude error into the Cole load (function_corners) | code 16, 10 kHz and 1 MHz, untrimmed | at most 15 % | 0.57 % | 1.14 % | 9.23 % | 9.95 % (crossing, slow_cold, IBIAS 8 µA, 1 MHz) |
-| Amplitude flatness (flatness, stretch) | 10 kHz to 1 MHz into 1 kOhm | at most 0.5 dB | 0.103 dB | 0.112 dB | 0.134 dB | |
-| Output impedance (zout_1meg) | 1 MHz, code 16 | at least 100 kOhm | 195.1 kOhm | 294.7 kOhm | 402.6 kOhm | |
-| Output impedance (zout_5meg, stretch) | 5 MHz, code 16 | at least 50 kOhm | 173.5 kOhm | 227.6 kOhm | 258.9 kOhm | |
-| Output impedance over the compliance (compliance_zout) | V(IOUT) at VREF ± 0.5 V, VIN at either peak, codes 0 and 31 | at least 100 kOhm | 195.6 kOhm | 298.4 kOhm | 415.0 kOhm | |
-| THD (thd_1meg) | 1 MHz into 5 kOhm, at the trimmed code | at most -40 dBc | -54.1 dBc | -53.6 dBc | -52.9 dBc | -48.4 dBc (crossing, fast_hot, IBIAS 8 µA) |
-| Phase margin of the X-node loop (phase_margin) | 5 kOhm and 100 pF on IOUT, codes 0, 16, 31, VIN at VREF and either peak | at least 55 deg | 72.2 deg | 76.6 deg | 82.8 deg | 65.3 deg (crossing, fastest_loop, code 31, VREF + 0.2 V) |
-| Gain margin of the X-node loop (gain_margin) | as phase_margin | at least 10 dB | 15.1 dB | 17.0 dB | 19.5 dB | 14.1 dB (crossing, fastest_loop, code 31, VREF + 0.2 V) |
-| DC output current (dc_output_current) | code 16, VIN at VREF, before trim, magnitude | at most 1 µA | 0.0003 µA | 0.174 µA | 0.506 µA | 0.628 µA (mismatch, typical) |
-| Supply current (supply_current) | typical, full sine at 100 kHz, IBIAS excluded | at most 730 µA | | 218 µA | | 262 µA (crossing, fast_hot, IBIAS 12 µA) |
-| IOUT after the hold settles (hold_offset) | 60 ms into electrodes that block DC | at most 0.45 V | 0.0001 V | 0.053 V | 0.203 V | |
-| Amplitude into those electrodes (hold_amplitude) | untrimmed, once IOUT has settled | at most 15 % | 0.50 % | 1.08 % | 9.12 % | |
-| X swing (x_range) | slow_cold, code 0, VIN 250 mV past VREF | at least 0.3 V | | | 0.370 V at slow_cold | |
-| OTA tail headroom (tail_headroom) | slow_cold, X-range sweep | at least 0.2 V | | | 0.414 V at slow_cold | |
-| R_SEL drift (ladder_tc) | code 16, -20 to 85 C | within ±170 ppm/K | -16.8 ppm/K | -0.6 ppm/K | +13.0 ppm/K | |
-| Power-up glitch (powerup_glitch) | largest IOUT in the first 30 µs, IBIAS ramped with AVDD | at most 20 µA | 3.3 µA | 9.3 µA | 13.3 µA | 16.4 µA (crossing, ss_passives_bcs) |
-| Model against transistors (model_agreement) | code 16, 100 kHz into 1 kOhm, amplitude | at most 2 % | 0.0033 % | 0.0033 % | 0.0044 % | |
-| Model amplitude (model_amplitude) | typical, code 16, 100 kHz into 1 kOhm | 19.4 to 20.6 µA | | 19.884 µA | | |
+### 5.1 Rows of the specification
 
-The crossing run covers twelve corners past the locked three, with slow_cold repeated for the X-range sweep, and the mismatch run 100 samples at typical and slow_cold (design review record, sections 4 and 5). No row is missed in either. Rows that neither run covers have an empty last column. The core's own configuration gives zout_1meg_core of 195.1 kOhm at fast_hot in the same CI run.
+The rows of the specification are listed below.
+
+| Row | Conditions | Limit | Typical | Worst | Where |
+|---|---|---|---|---|---|
+| amplitude_trimmed | trimmed at 27 C and 3.3 V, held at 3.0 and 3.6 V, -20 and 85 C, 100 kHz into 1 kOhm | at most 3 % | 0.28 % | 0.69 % | typical, 85 C, 3.6 V |
+| untrimmed_spread | code 16, 27 C, 3.3 V, 100 kHz into 1 kOhm | reported | -0.87 % | -8.9 to +8.6 % | over the corners |
+| function_typical | code 16, Cole load, 10 kHz, 100 kHz and 1 MHz | at most 3 % | 0.23 % | 1.59 % | typical, 1 MHz |
+| function_corners | code 16, untrimmed, Cole load, 10 kHz and 1 MHz | at most 15 % | 0.90 % | 9.2 % | slow_cold, 1 MHz |
+| flatness (stretch) | 10 kHz to 1 MHz into 1 kOhm | at most 0.5 dB | 0.12 dB | 0.14 dB | fast_hot |
+| zout_1meg | 1 MHz, code 16 | at least 100 kOhm | 1419 kOhm | 1350 kOhm | slow_cold |
+| zout_5meg (stretch) | 5 MHz, code 16 | at least 50 kOhm | 292 kOhm | 278 kOhm | slow_cold |
+| thd_1meg | 1 MHz into 5 kOhm, at the trimmed code | at most -40 dBc | -54.2 dBc | -53.5 dBc | fast_hot |
+| phase_margin | X-node loop, 5 kOhm and 100 pF on IOUT, codes 0, 16 and 31, VIN at VREF and either peak | at least 55 deg | 77.0 deg | 72.7 deg | fast_hot, code 31, VIN at VREF + 0.2 V |
+| dc_output_current | code 16, VIN at VREF, before trim, magnitude | at most 1 µA | 0.13 µA | 0.27 µA | fast_hot |
+| supply_current | full sine at 100 kHz, IBIAS excluded | at most 730 µA | 247 µA | | typical only |
+| model_agreement | model against transistors, code 16, 100 kHz into 1 kOhm | at most 2 % | 0.0058 % | 0.0091 % | slow_cold |
+
+The core's own configuration gives zout_1meg_core of at least 1350 kOhm (slow_cold) in the same CI run.
+
+### 5.2 Rows of the project
+
+The project's own rows are listed below. Their conditions are given in short, and signoff/cirque_excite.toml states them in full.
+
+| Row | Conditions | Limit | Typical | Worst | Where |
+|---|---|---|---|---|---|
+| gain_margin | as phase_margin | at least 10 dB | 17.1 dB | 15.1 dB | slow_cold, code 31, VIN at VREF + 0.2 V |
+| x_range | code 0, VIN 250 mV past VREF | at least 0.3 V | | 0.370 V | slow_cold only |
+| tail_headroom | X-range sweep | at least 0.2 V | | 0.41 V | slow_cold only |
+| ladder_tc | R_SEL at code 16, -20 to 85 C | within ±170 ppm/K | -0.6 ppm/K | -16.8 ppm/K | fast_hot |
+| ladder_middle | R_SEL at code 16 | 9.7 to 10.3 kOhm | 9.99 kOhm | | typical only |
+| compliance_zout | V(IOUT) at VREF ± 0.5 V, VIN at either peak, codes 0 and 31 | at least 100 kOhm | 195 kOhm | 127 kOhm | fast_hot, code 0, VIN at VREF + 0.2 V |
+| overrange_current | DC sweep of VIN from AVSS to AVDD, codes 0 and 31, 100 Ohm and 1 kOhm | at most 50 µA | 36.2 µA | 43.3 µA | fast_hot, code 0, 100 Ohm |
+| overrange_mismatch | as overrange_current, ten samples | at most 50 µA | | 43.78 µA | fast_hot, code 0, 100 Ohm |
+| linearity_250mv | 250 mV peak against 1.25 times 200 mV, code 0 into 1 kOhm, 10 and 100 kHz | at most 0.5 % | 0.0028 % | 0.0031 % | fast_hot, 100 kHz |
+| linearity_mismatch | as linearity_250mv, ten samples | at most 0.5 % | | 0.0109 % | fast_hot, 100 kHz |
+| load_100k | 20 kOhm against 1 kOhm, code 16, 100 kHz | within ±0.3 % | -0.029 % | -0.031 % | fast_hot |
+| load_10k | 20 kOhm against 1 kOhm, code 16, 10 kHz | within ±0.5 % | -0.014 % | -0.024 % | fast_hot |
+| zout_10k | 10 kHz, with the hold | at least 5000 kOhm | 28,615 kOhm | 26,727 kOhm | slow_cold |
+| zout_100k | 100 kHz, with the hold | at least 10,000 kOhm | 14,667 kOhm | 14,036 kOhm | slow_cold |
+| zout_1meg_hold | 1 MHz, with the hold | at least 1000 kOhm | 1419 kOhm | 1350 kOhm | slow_cold |
+| noise_10k | .noise at 10 kHz with the 1 kOhm load's own noise, code 16 | at most 10 pA/√Hz | 8.77 pA/√Hz | 9.46 pA/√Hz | fast_hot |
+| hold_impedance | least \|Z\| of the hold alone, 10 to 200 kHz | at least 20 MOhm | 26.0 MOhm | 24.6 MOhm | slow_cold |
+| hold_capacitance | the hold alone, from its admittance at 1 MHz | at most 30 fF | 28.8 fF | 29.0 fF | slow_cold |
+| hold_offset | IOUT against VREF 60 ms into electrodes that block DC | at most 0.45 V | 0.008 V | 0.076 V | slow_cold |
+| hold_amplitude | untrimmed, into the same electrodes once IOUT has settled | at most 15 % | 0.87 % | 8.9 % | slow_cold |
+| hold_step_excursion | 1 µA of DC error from power-up into two electrodes of 1 nF to 1 µF with 1 kOhm, ramps of 10 µs and 10 ms | at most 0.45 V | 0.23 V | 0.72 V (missed) | fast_hot, 1 nF, 10 ms ramp |
+| hold_step_ringing | as hold_step_excursion | at most 0.5 | 0 | 0.033 | fast_hot, 10 nF, 10 µs ramp |
+| hold_open_settled | IOUT open after ten cycles of the sine at 100 kHz | at most 10 mV | 7.1e-6 mV | 7.1e-6 mV | typical |
+| hold_recovery | release after 20 ms pulled to a rail through 100 kOhm, 1 nF and 10 nF electrodes | at most 5 ms | 1.57 ms | 2.69 ms | fast_hot, 10 nF, pulled to AVSS |
+| powerup_glitch | largest \|IOUT\| in the first 30 µs, IBIAS ramped with AVDD | at most 20 µA | 0.14 µA | 0.16 µA | slow_cold |
+| powerup_current | supply ramps of 10 µs, 1 ms and 10 ms into 1 kOhm | at most 1 µA | 0.006 µA | 0.157 µA | slow_cold, 10 µs ramp |
+| model_amplitude | the model, code 16, 100 kHz into 1 kOhm | 19.4 to 20.6 µA | 19.95 µA | | typical only |
+
+Every row is met except hold_step_excursion into 1 nF on the 10 ms supply ramp, which stands in signoff/pending (section 10). The CI run at eb8a70c gave it again as 0.577 V at typical and 0.719 V at fast_hot.
+
+The loop at the fastest crossing (ff, 3.0 V, -20 C, rppd wcs, MIM bcs, IBIAS 12 µA), run again with the power-good detector, the steering and the clamped hold in place, keeps 65.7 deg of phase margin and 14.0 dB of gain margin at code 31 with VIN at VREF + 0.2 V (fastest loop, section 4). The other crossing corners and the 100-sample mismatch run have not been run on the current design.
 
 ## 6. Typical curves
 
@@ -142,52 +181,41 @@ with halves rounded away from zero, and exits 0. It refuses, with one line on st
 
 The model's trim yield run (`make trim-yield`, doc/records/trim_yield.md) trims 1000 synthetic parts with this procedure and holds each at the four supply and temperature extremes. Each part's gain and offset are drawn from the process spread of model-bench runs at ss, tt and ff and from the mismatch spread of 20 samples at typical. All 1000 parts pass, with a worst error of -0.852 % at 3.6 V and 85 C, and codes from 10 to 22. One code moves R_SEL by 1.25 %, so rounding alone can leave 0.63 %. The draw leaves out cross corners of MOS against the passives, mismatch of the loop and output-impedance terms, ladder segment mismatch and tester error, as the record states.
 
+
 ## 8. Real-number model
 
 model/cirque_excite.sv is a real-number SystemVerilog model of the macro for chip simulation. It runs in Icarus Verilog with `iverilog -g2012`. Its ports are the macro's pins as reals (volts and amps) and the trim bits as logic. The load's voltage at IOUT comes in as v_iout and the current that leaves IOUT goes out as i_iout:
 
     R_SEL    = R_NOMINAL_OHM x (1 + (code - 16) / 80)
-    i_core   = GAIN / R_SEL x H(s) (VIN - VREF) + I_DC_A
-    i_iout   = i_core - (v_iout - VREF) / R_OUT_OHM - C_OUT_F x dv_iout/dt
+    i_core   = GAIN / R_SEL x H(s) (VIN - VREF) + I_DC_A,  clipped to -I_BOUND_SINK_A .. I_BOUND_SOURCE_A
+    i_iout   = i_core x f(v_iout - VREF) - (v_iout - VREF) / R_OUT_OHM - C_OUT_F x dv_iout/dt
     H(s)     = (1 + s T_ZERO_S) / (1 + s / (w0 Q_LOOP) + s^2 / w0^2),  w0 = 2 pi F_LOOP_HZ
 
-The model bench (benches/model.tcl) takes the parameters at each corner from transistor runs of the CI netlist. GAIN is the AC transfer into a short at 1 kHz, times 10 kOhm. The loop terms are fitted to the normalised transfer up to 4.5 MHz, and the fit fails the bench when its largest misfit exceeds 2.5%. R_OUT_OHM and C_OUT_F come from the admittance at IOUT up to 1 MHz, and I_DC_A from a 20 µs transient with VIN at VREF.
+f is 1 inside the compliance window, VREF ± COMPLIANCE_V, and falls in a straight line to 0 over FALL_HIGH_V above it and FALL_LOW_V below it, so that an open IOUT settles near the transistors' own open-load voltage.
 
-The table below lists the parameters that the model bench wrote in the CI run. GAIN is the transfer at code 16 over 1/R_NOMINAL_OHM, so it carries the corner's spread of the ladder and of the loop gain.
+The model bench (benches/model.tcl) takes the parameters at each corner from transistor runs of the CI netlist. The table below gives where each comes from.
 
-| Parameter | Unit | typical | slow_cold | fast_hot |
-|---|---|---|---|---|
-| GAIN | 1 | 0.99766 | 0.91998 | 1.08927 |
-| R_NOMINAL_OHM | Ohm | 10,000 | 10,000 | 10,000 |
-| I_DC_A | nA | -3.68 | -2.24 | -6.94 |
-| F_LOOP_HZ | MHz | 24.08 | 4.10 | 24.95 |
-| Q_LOOP | 1 | 0.247 | 0.426 | 0.215 |
-| T_ZERO_S | ns | 0 | 67.9 | -2.8 |
-| R_OUT_OHM | kOhm | 299.3 | 415.8 | 196.4 |
-| C_OUT_F | fF | 91.6 | 97.0 | 86.2 |
-| Largest misfit of H(s) up to 4.5 MHz | % | 1.00 | 0.93 | 0.37 |
+| Parameter | Source |
+|---|---|
+| GAIN | AC transfer into a short at 1 kHz at code 16, times 10 kOhm |
+| F_LOOP_HZ, Q_LOOP, T_ZERO_S | fit to the normalised transfer up to 4.5 MHz, which fails the bench when its largest misfit exceeds 2.5 % |
+| R_OUT_OHM, C_OUT_F | admittance at IOUT up to 1 MHz |
+| I_DC_A | 20 µs transient with VIN at VREF |
+| I_BOUND_SOURCE_A, I_BOUND_SINK_A | current into 1 kOhm with VIN at AVDD and at AVSS, with the load's share in R_OUT_OHM put back |
+| COMPLIANCE_V | 0.5 V, the window of compliance_zout |
+| FALL_HIGH_V, FALL_LOW_V | the span past the window that puts the open-load voltage where the transistors' is, with VIN at either peak |
 
-The loop terms are a fit and not circuit constants. At typical and fast_hot the fit is a dominant pole near 6 MHz with a second pole near 100 MHz, and at fast_hot a right-half-plane zero at 57 MHz as well. At slow_cold a zero at 2.3 MHz nearly cancels a pole at 2.3 MHz, and the dominant pole lies at 7.3 MHz. The misfit is nearly flat in a weak zero, so the fit keeps the smallest zero whose misfit is within 0.1 % of the least, which keeps the shape from jumping between corners. The fits match the transistors' response within 1.0 % up to 4.5 MHz and within 1.7 % at 5 MHz (from the model bench's AC runs in the CI run). The parameters of one corner belong together and must not be interpolated one by one.
+The loop terms are a fit and not circuit constants, so the parameters of one corner belong together and must not be interpolated one by one. The output admittance is still R_OUT_OHM in parallel with C_OUT_F, and the hold's resistance in series with its inductance is not modelled (model_hold_admittance, section 10). The parameter values that the bench wrote in the CI run were not kept, so none is given here.
 
-The model is evaluated every STEP_S (1 ns by default), with H(s) discretised by the bilinear transform. The load is read once a step, so a resistive load R_L must keep R_L x C_OUT_F below STEP_S / 2 (about 5 kOhm at 1 ns), and a larger load needs a longer step. The testbench keeps a margin and refuses a load above 0.4 STEP_S / C_OUT_F, about 4 kOhm. Outside 3.0 to 3.6 V of supply or 8 to 12 µA of IBIAS, and while a trim bit is unknown, i_iout is NaN, the real-number form of X.
+The model is evaluated every STEP_S (1 ns by default), with H(s) discretised by the bilinear transform. The load is read once a step, so a resistive load R_L must keep R_L x C_OUT_F below STEP_S / 2, and a larger load needs a longer step. The testbench keeps a margin and refuses a load above 0.4 STEP_S / C_OUT_F. Outside 3.0 to 3.6 V of supply or 8 to 12 µA of IBIAS, and while a trim bit is unknown, i_iout is NaN, the real-number form of X.
 
-The model's own testbench, model/tb_cirque_excite.sv, runs three copies of the model: 200 mV peak at VIN into a load (100 kHz into 1 kOhm at code 16 by default), 100 mV peak at 1 MHz forced on IOUT, and both at rest. It checks every output sample for a finite value, and checks the amplitude and phase of the load current and the magnitude and phase of the output impedance against the model's equations in closed form, as the model runs them (bilinear H(s), the capacitor's current as a backward difference, the load one step late), within 0.02% and 0.01 deg. It checks the offset against I_DC_A, and fails when its parameter file is missing or a parameter or setting is out of range (VIN from 100 Hz to 10 MHz). The model bench then compares the model's amplitude with the transistors' amplitude from a transient of the same run. That comparison is the specification's row model_agreement, at most 2% at each corner.
+The model's own testbench, model/tb_cirque_excite.sv, runs seven copies of the model: 200 mV peak at VIN into a load (100 kHz into 1 kOhm at code 16 by default), 100 mV peak at 1 MHz forced on IOUT, the model at rest with VIN and IOUT at VREF, VIN at either rail into 1 kOhm, and VIN at either peak into an open IOUT with 20 pF of wiring. It checks every output sample for a finite value. It checks the amplitude and phase of the load current and the magnitude and phase of the output impedance against the model's equations in closed form, as the model runs them (bilinear H(s), the capacitor's current as a backward difference, the load one step late), within 0.02 % and 0.01 deg. It checks the offset against I_DC_A within 1 pA, the currents at either rail against the bounds within 1 ppm, and the open-load voltages within 0.1 mV. It fails when its parameter file is missing or a parameter or setting is out of range (VIN from 100 Hz to 10 MHz). The model bench then compares the model's amplitude with the transistors' amplitude from a transient of the same run. That comparison is the specification's row model_agreement, at most 2 % at each corner.
 
-The agreement at each corner in the CI run is given below, with the model's own figures.
-
-| Corner | Transistors (µA) | Model (µA) | model.error_pct | Limit | zout_1meg_kohm | offset_ua |
-|---|---|---|---|---|---|---|
-| typical | 19.885 | 19.884 | 0.0033 % | at most 2 % | 294.8 | -0.0037 |
-| slow_cold | 18.354 | 18.353 | 0.0044 % | at most 2 % | 402.8 | -0.0022 |
-| fast_hot | 21.673 | 21.672 | 0.0040 % | at most 2 % | 195.2 | -0.0069 |
-
-Over frequency the model was checked only against the curves of section 6, outside any row. At 1 MHz it gives 19.644 µA and -9.6 deg at typical (`make model-frequency`), where the transistors give 19.633 µA and -9.8 deg (`make plots`). At 5 MHz, just past the fitted band, it gives 15.608 µA against 15.949 µA, 2.1 % low. The model's amplitude and phase at every code and from 1 kHz to 5 MHz are recorded in doc/records/codes.md and doc/records/frequency.md.
-
-The planted fault ladder_unit_length draws the ladder's unit 1.645 µm long instead of 1.465 µm. In the CI run the model's amplitude at typical fell to 18.02 µA, and the project row model_amplitude (19.4 to 20.6 µA) caught it.
+In the CI run at bc83ed9 the model's amplitude was within 0.0058 % of the transistors' at typical and within 0.0091 % at every corner, the worst at slow_cold, and the model gave 19.95 µA at typical, code 16 (model_amplitude, 19.4 to 20.6 µA). The model has not been compared with the transistors over frequency on the current design. doc/records/codes.md and doc/records/frequency.md record its amplitude and phase at every code and from 1 kHz to 5 MHz with the parameters of the design before the bound and the hold (section 4).
 
 ## 9. Layout
 
-excite_core is drawn by layout/excite_core.py from the kit's PCells and measures 92.4 µm by 376.3 µm (34,751 µm², as `make layout` printed it in the CI run). The input pair, the folding sinks and the load mirror are common-centroid, and each output device is interleaved with its Z replica, with dummies at the row ends. Guard rings surround the input pair and both halves of the output stage. `signoff run signoff/excite_core.toml` in the CI run found no DRC error and an LVS match of 37 devices and 11 ports. The bias block, the ladder and the top level are not drawn yet.
+excite_core is drawn by layout/excite_core.py from the kit's PCells and measures 78.76 µm by 565.11 µm (44,508 µm², as `make layout` printed it in the layout run of section 4). The input pair, the folding sinks and the load mirror are common-centroid, and each output device is interleaved with its Z replica, with dummies at the row ends. Guard rings surround the input pair and both halves of the output stage. The bound's threshold resistors are interleaved legs in a mirror-symmetric order, its comparator and mirror pairs are common-centroid, and its two 3 pF MIMs stand over the threshold and pair rows. The layout run found no DRC error and an LVS match of 60 devices and 11 ports, and `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS` in both CI runs of section 4. The bias block, the ladder, the hold, the power-good detector, the steering and the top level are not drawn yet.
 
 The core's ports are labelled on Metal3 in its top cell, as listed below.
 
@@ -201,19 +229,22 @@ The core's ports are labelled on Metal3 in its top cell, as listed below.
 | REF | VREF, return of the compensation copy |
 | VBP, VCP, VCN, VBN | bias and cascode voltages from excite_bias |
 
+The picture below is made by `make picture` from the same layout.
+
 ![excite_core layout](excite_core_layout.png)
 
 ## 10. Verification status
 
-The final CI run of 2026-12-24, at commit bc83ed9, ended `SIGNOFF OPEN` for `signoff run signoff/cirque_excite.toml` and `SIGNOFF PASS` for `signoff run signoff/excite_core.toml`. The first met every row of the specification and every project row except hold_step_excursion into 1 nF on the 10 ms supply ramp, which is on the pending list, and caught both circuit faults, trim_bit_order and ladder_unit_length. The second checked DRC, LVS, extraction and zout_1meg_core on the drawn core and caught the layout fault mim_plates. pytest ran 155 tests, all passed. The figures of sections 4 and 5 come from the earlier run at commit 00264af, before the current bound, the hold circuit and the power-good detector; the README, section 3, gives every row from the run at bc83ed9.
+The final CI run of 2026-12-24, at commit eb8a70c, ended `SIGNOFF OPEN` for `signoff run signoff/cirque_excite.toml` and `SIGNOFF PASS` for `signoff run signoff/excite_core.toml`. The first met 35 of its 36 specification items, with hold_step_excursion on the pending list, and caught both circuit faults, trim_bit_order and ladder_unit_length (the ladder's unit drawn 1.645 µm long instead of 1.465 µm, which ladder_middle catches). It noted operating points reached only through ngspice's transient fallback in ten benches. The second checked DRC, LVS, extraction and zout_1meg_core on the drawn core. pytest ran 155 tests, all passed.
 
 signoff/pending, which CI prints, holds the items below.
 
 | Item | State |
 |---|---|
 | hold_step_excursion | Into 1 nF on a 10 ms supply ramp IOUT - VREF peaks at 0.72 V against 0.45 V, because power-good rises before the hold can sink the 1 µA error. Three attempts are recorded. |
-| hold_offset_term | The hold's offset drives 79.2 nA at 4 sigma into 1 kOhm at fast_hot and 52.9 nA at typical, against a budget line of 50 nA. |
+| hold_offset_term | The hold's offset drives 79.2 nA at 4 sigma into 1 kOhm at fast_hot and 52.9 nA at typical (CI run at 35da040), against a budget line of 50 nA. |
 | model_hold_admittance | The model's output admittance is still a resistor in parallel with a capacitor. |
-| operating_point_fallback | Some operating points, about a quarter of the trim runs among them, come only from ngspice's transient fallback. The zout deck's plain `ac` converges at every corner. |
+| operating_point_fallback | Some operating points, 38 of the 120 trim runs among them, come only from ngspice's transient fallback. The zout deck's plain `ac` converges at every corner. |
+| leadoff_recovery | After 30 ms of lead-off with the sine running, the hold's integrator stands inside its clamps, so the fast mode does not start, and IOUT - VREF is still 0.68 V 10 ms after the reconnection (`make leadoff`, typical). No attempt is recorded. |
 
-The following were not done. The bias block, the ladder, the hold, the power-good detector, the steering and the top level are not drawn, so their wiring is not extracted. The EN pin is not built. Antenna rules and voltages across devices are not checked by signoff. ngspice's devices are silent in transient, so the only noise figure is the .noise one of the row noise_10k. The model's loop terms carry no mismatch. The lead-off record gave no figure.
+The following were not done. The bias block, the ladder, the hold, the power-good detector, the steering and the top level are not drawn, so their wiring is not extracted. The EN pin is not built. Antenna rules and voltages across devices are not checked by signoff. ngspice's devices are silent in transient, so the only noise figure is the .noise one of the row noise_10k. The model's loop terms carry no mismatch. The curves, the crossing and mismatch runs and the model's records of section 4 were not made again on the current design.
