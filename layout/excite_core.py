@@ -7,6 +7,8 @@
 # their row and gates rise to tracks over it. A net with tracks in more than
 # one channel, or a port, has them run left to a Metal3 column of its own,
 # and nets whose tracks lie apart in height take turns on one column.
+# A tapped row has a tap at each end, and a substrate row whose NMOS would
+# lie farther than TAP_REACH from both has one between every two pieces.
 
 import itertools
 import math
@@ -58,6 +60,7 @@ CHANNEL_GAP  = 1.4      # between the channels of two rows
 RING_WIDTH   = 0.78
 RING_SPACE   = 1.2
 MAX_LEG      = 20.0     # longest rppd leg before a resistor folds
+TAP_REACH    = 18.0     # farthest NMOS active from a substrate tap (LU.b allows 20 um)
 RAILS        = ('AVDD', 'AVSS')
 
 # ----------------------------------------------------------------------------
@@ -271,7 +274,8 @@ class Interleaved:
 
 
 class Tap:
-    """A substrate or well tap at the end of a row."""
+    """A substrate or well tap at the end of a row or between two of its
+    pieces."""
 
     def __init__(self, net, well, height):
         self.net, self.well = net, well
@@ -283,6 +287,42 @@ class Tap:
         pcell('ntap1' if self.well else 'ptap1', x, y, w=um(self.width), l=um(self.height))
         box('Metal1', x + self.width / 2 - 0.13, y + 0.1, x + self.width / 2 + 0.13, y + self.height - 0.1)
         return [Pin(x + self.width / 2, y + 0.2, 'down', self.net, 0.26)]
+
+
+def farthest(pieces):
+    """The farthest that any point of an NMOS piece's active area lies from
+    the nearest tap of its row, measured along the row, where the taps are
+    as tall as the row."""
+    x, taps, nmos = 0.0, [], []
+    for piece in pieces:
+        if isinstance(piece, Tap):
+            taps.append((x, x + piece.width))
+        elif isinstance(piece, Mos) and piece.cell == 'nmosHV':
+            nmos.append((x, x + piece.width))
+        x += piece.width + PIECE_GAP
+    worst = 0.0
+    for start, end in nmos:
+        left = max((right for _, right in taps if right <= start), default=-math.inf)
+        right = min((left for left, _ in taps if left >= end), default=math.inf)
+        middle = min(max((left + right) / 2, start), end)
+        worst = max(worst, min(middle - left, right - middle))
+    return worst
+
+
+def tapped(row, pieces, active):
+    """A row's pieces with a tap at each end. Where an NMOS piece would lie
+    farther than TAP_REACH from both, a tap stands between every two pieces,
+    so that a mirror-symmetric row stays symmetric."""
+    def tap():
+        return Tap(row.body, row.well, active)
+
+    ends = [tap()] + pieces + [tap()]
+    if farthest(ends) <= TAP_REACH:
+        return ends
+    between = [tap()] + [item for piece in pieces for item in (piece, tap())]
+    if farthest(between) > TAP_REACH:
+        raise RuntimeError(f'an NMOS piece of row {row.name} lies {farthest(between):.2f} um from its taps')
+    return between
 
 
 class Gap:
@@ -469,7 +509,7 @@ def build(rows, rings):
         pieces = list(row.pieces)
         active = max(piece.active for piece in pieces)
         if row.taps:
-            pieces = [Tap(row.body, row.well, active)] + pieces + [Tap(row.body, row.well, active)]
+            pieces = tapped(row, pieces, active)
         places, x = [], 0.0
         for piece in pieces:
             places.append(x)
@@ -512,7 +552,7 @@ def build(rows, rings):
         column[net] = index * COLUMN_PITCH
     x0 = len(slots) * COLUMN_PITCH + RING_SPACE + deepest * (RING_WIDTH + RING_SPACE) + 1.0
 
-    # pieces, taps at both ends
+    # pieces and their taps
     for row, pieces, places, width, base, active, below, above in placed:
         right = x0 + width
         spans[row.name] = right

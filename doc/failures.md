@@ -236,3 +236,7 @@ The timer and the trigger were redrawn so that the timer rests at AVSS, where gm
 ## 46. Lead-off of 30 ms with the sine running
 
 The lead-off record (`make leadoff`, typical, 100 kHz sine, 10 pF of lead, then two 10 nF electrodes with 1 kOhm, on the circuit of d95e299, which this work leaves unchanged, 86 minutes) shows vc walking 26 mV/ms away from REF and standing at -0.410 V after 30 ms, inside the clamps (the least was -0.434 V), so the level trigger never fired and the fast mode did not start. After the reconnection IOUT - VREF peaked at 1.37 V and was still 0.68 V at the end of the run, 10 ms later, so the hold came back in its slow mode, as in the review's finding E2. No row holds this case yet, and it stands in signoff/pending.
+
+## 47. Substrate taps only at the row ends
+
+Every row of the drawn core had its taps at its two ends only, so the middle of a wide NMOS row lay far from any substrate tie: 24.9 um in the folding sinks' row and 22.3 um in the bound's NMOS pair row, over the 20 um of the kit's latch-up rule LU.b (the farthest point of any N+ active area outside NWell from a pSD tie), and 19.8 um in the compensation's NMOS row, with no margin. The layout run passed because the kit's KLayout deck flags only an N+ active area that touches no tie's 20 um reach at all. A substrate row whose NMOS would lie farther than 18 um from its end taps now has a tap between every two pieces, which keeps the matched rows mirror-symmetric, and the layout script stops when a single piece would still lie farther. The farthest point is now 17.45 um, in the compensation's NMOS row, and the core grew from 78.76 um to 79.88 um wide. The distances were measured on the GDS by a KLayout script that sampled every N+ active area on a 0.25 um grid, run once and not kept.
