@@ -96,7 +96,7 @@ Every row is met except hold_step_excursion into 1 nF on the 10 ms supply ramp, 
 
 ## 4. Layout
 
-excite_core is drawn by layout/excite_core.py from the kit's PCells and measures 78.76 µm by 565.11 µm (44,508 µm², as `make layout` printed it in the CI run of section 7). The input pair, the folding sinks and the load mirror are common-centroid, and each output device is interleaved with its Z replica with dummies at the row ends. Guard rings surround the input pair and both halves of the output stage. The bound's threshold resistors are interleaved legs in a mirror-symmetric order, its comparator and mirror pairs are common-centroid, and its two 3 pF MIMs stand over the threshold and pair rows. `signoff run signoff/excite_core.toml` finds no DRC error, an LVS match of 60 devices and 11 ports, and extracts the capacitance that the models configuration then simulates. The picture below is made by `make picture`.
+excite_core is drawn by layout/excite_core.py from the kit's PCells and measures 79.88 µm by 565.11 µm (45,141 µm², as `make layout` printed it at commit 02413e2). The input pair, the folding sinks and the load mirror are common-centroid, and each output device is interleaved with its Z replica with dummies at the row ends. Guard rings surround the input pair and both halves of the output stage. The bound's threshold resistors are interleaved legs in a mirror-symmetric order, its comparator and mirror pairs are common-centroid, and its two 3 pF MIMs stand over the threshold and pair rows. Every row that has taps of its own has one at each end (the input pair and the output stage have their guard rings instead), and a substrate row whose NMOS would lie farther than 18 µm from those taps has a tap between every two pieces as well, against the 20 µm of the kit's latch-up rule LU.b; the farthest point of an NMOS active area from a substrate tie is 17.45 µm, in the compensation's NMOS row, as measured once on the GDS of 02413e2 (doc/failures.md, failure 47). `signoff run signoff/excite_core.toml` at 02413e2 found no DRC error, an LVS match of 60 devices and 11 ports and 1791 fF of wiring, and extracts the capacitance that the models configuration then simulates. The figures of section 3 were simulated with the layout before those middle taps, whose extraction by `signoff run signoff/excite_core.toml --only pex,spec` at 4cc3e4b had 1787 fF of wiring and differed by at most 1.3 fF between any two nets; zout_1meg_core read 1350.2 kOhm at slow_cold with either. The picture below is made by `make picture`.
 
 ![excite_core layout](doc/excite_core_layout.png)
 
@@ -133,7 +133,7 @@ The sources are arranged as follows.
 
 ## 7. CI
 
-.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, installs Debian's Icarus Verilog if the machine has none, checks that ngspice, KLayout, signoff, iverilog and vvp are on the machine, then calls `make test`. The final CI run of 2026-12-24, at commit eb8a70c, was made by .ci/run in a fresh clone with an empty HOME on the 8-core machine, with shared/ beside it. It exited 0 after 1859 s, of which `make test` took 1854 s, still above the 20 minutes aimed at. pytest gave 155 passed. `signoff run signoff/cirque_excite.toml` ended `SIGNOFF OPEN`: 35 of 36 spec items met in 1813 s with hold_step_excursion on the pending list (0.577 V at typical and 0.719 V at fast_hot, as before), both planted faults caught in 37 s, and ten benches noted with operating points from the transient fallback. `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS`. After that run only documents and signoff/pending changed.
+.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, installs Debian's Icarus Verilog if the machine has none, checks that ngspice, KLayout, signoff, iverilog and vvp are on the machine, then calls `make test`. The final CI run of 2026-12-24, at commit eb8a70c, was made by .ci/run in a fresh clone with an empty HOME on the 8-core machine, with shared/ beside it. It exited 0 after 1859 s, of which `make test` took 1854 s, still above the 20 minutes aimed at. pytest gave 155 passed. `signoff run signoff/cirque_excite.toml` ended `SIGNOFF OPEN`: 35 of 36 spec items met in 1813 s with hold_step_excursion on the pending list (0.577 V at typical and 0.719 V at fast_hot, as before), both planted faults caught in 37 s, and ten benches noted with operating points from the transient fallback. `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS`. After that run the documents, signoff/pending and the core's substrate taps (section 4) changed.
 
 The hold_step, hold_open and loop benches were shortened and the ladder fault now runs the ladder bench (doc/failures.md, failure 43), which took about 1,800 s of CPU out of those benches, but the other benches ran slower beside the short configuration and pytest, and the spec stage used 14,100 s of CPU against 13,900 s before. Half of it is operating points found by gmin stepping (failure 44). The table below gives the benches that took the most CPU time in the run at eb8a70c, from the times of their run folders.
 

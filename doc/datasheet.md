@@ -67,14 +67,14 @@ Every figure names the run that made it and the netlist that run simulated. The 
 | CI | `signoff run signoff/cirque_excite.toml` in the CI run of 2026-12-24 at commit bc83ed9, three corners, ten fixed-seed mismatch samples where a row has them | extracted excite_core (capacitance only), with excite_bias, excite_ladder, excite_hold, excite_pgood, excite_steer and the top level as schematics |
 | CI core | `signoff run signoff/excite_core.toml` in the same CI run | extracted excite_core alone |
 | CI at eb8a70c | both configurations in the CI run of 2026-12-24 at commit eb8a70c, with the same circuits as bc83ed9 and shorter hold_step, hold_open and loop benches | as CI |
-| layout | `make layout` and `signoff run signoff/excite_core.toml --only drc,lvs` at commit e0befb9, with the same layout and core netlist as the CI runs | layout/excite_core.py, circuit/excite_core.sp |
+| layout | `make layout` and `signoff run signoff/excite_core.toml` at commit 02413e2, with the same core netlist as the CI runs and a tap between the pieces of three wide NMOS rows (section 9) | layout/excite_core.py, circuit/excite_core.sp |
 | fastest loop | `signoff sim crossing/crossing.toml loop --corner fastest_loop` of 2026-12-24, codes 0 and 31, VIN at VREF and either peak (design review record, section 4) | as CI |
 | crossing | `make crossing` of 2026-12-23, twelve crossing corners and slow_cold, no mismatch (design review record, section 4) | the design of 2026-12-23 before the current bound, the hold and power-good, extracted core with excite_bias and excite_ladder as schematics |
 | mismatch | `make mismatch` of 2026-12-23, 100 samples at typical and slow_cold (design review record, section 5) | as crossing |
 | plots | `make plots` of 2026-12-23 (section 6) | as crossing, except the impedance curve, drawn again on 2026-12-23 with the first hold, before its clamps, power-good and the steering |
 | model | `make model-codes`, `make model-frequency` and `make trim-yield` of 2026-12-23 (section 7) | the real-number model, with parameters from the model bench on the design before the current bound, the hold and power-good |
 
-The figures of sections 5, 8, 9 and 10 come from the first five runs, which simulate the design as it stands. The curves of section 6, the trim yield of section 7 and the model's records in doc/records come from the last four, made on the design before the current bound, the hold and power-good, and have not been made again.
+The figures of sections 5, 8, 9 and 10 come from the first five runs, which simulate the design as it stands, except that the CI runs and the fastest loop simulated the core's layout before the taps between the pieces of its wide NMOS rows (section 9). The curves of section 6, the trim yield of section 7 and the model's records in doc/records come from the last four, made on the design before the current bound, the hold and power-good, and have not been made again.
 
 ## 5. Electrical characteristics
 
@@ -215,7 +215,7 @@ In the CI run at bc83ed9 the model's amplitude was within 0.0058 % of the transi
 
 ## 9. Layout
 
-excite_core is drawn by layout/excite_core.py from the kit's PCells and measures 78.76 µm by 565.11 µm (44,508 µm², as `make layout` printed it in the layout run of section 4). The input pair, the folding sinks and the load mirror are common-centroid, and each output device is interleaved with its Z replica, with dummies at the row ends. Guard rings surround the input pair and both halves of the output stage. The bound's threshold resistors are interleaved legs in a mirror-symmetric order, its comparator and mirror pairs are common-centroid, and its two 3 pF MIMs stand over the threshold and pair rows. The layout run found no DRC error and an LVS match of 60 devices and 11 ports, and `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS` in both CI runs of section 4. The bias block, the ladder, the hold, the power-good detector, the steering and the top level are not drawn yet.
+excite_core is drawn by layout/excite_core.py from the kit's PCells and measures 79.88 µm by 565.11 µm (45,141 µm², as `make layout` printed it in the layout run of section 4). The input pair, the folding sinks and the load mirror are common-centroid, and each output device is interleaved with its Z replica, with dummies at the row ends. Guard rings surround the input pair and both halves of the output stage. The bound's threshold resistors are interleaved legs in a mirror-symmetric order, its comparator and mirror pairs are common-centroid, and its two 3 pF MIMs stand over the threshold and pair rows. Every row that has taps of its own has one at each end (the input pair and the output stage have their guard rings instead), and a substrate row whose NMOS would lie farther than 18 µm from those taps has a tap between every two pieces as well, against the 20 µm of the kit's latch-up rule LU.b. The farthest point of an NMOS active area from a substrate tie is 17.45 µm, in the compensation's NMOS row, as measured once on the GDS of the layout run (design failure 47 in doc/failures.md). The layout run found no DRC error, an LVS match of 60 devices and 11 ports, 1791 fF of wiring and zout_1meg_core of 1350.2 kOhm at slow_cold, and ended `SIGNOFF PASS`, as `signoff run signoff/excite_core.toml` did in both CI runs of section 4. The CI runs simulated the layout before the middle taps, whose extraction by `signoff run signoff/excite_core.toml --only pex,spec` at 4cc3e4b had 1787 fF of wiring and differed by at most 1.3 fF between any two nets. The bias block, the ladder, the hold, the power-good detector, the steering and the top level are not drawn yet.
 
 The core's ports are labelled on Metal3 in its top cell, as listed below.
 
