@@ -19,13 +19,18 @@ save i(vlo) v(avdd) v(xdut.pg)
 
 * run length and step
 * The window runs 300 us past the ramp, which covers the release delay and
-* the settling after it. The step follows the ramp, so the 10 ms run stays
-* short. At a step of tramp/250 the 10 ms run at slow_cold stopped near
-* 0.54 V of supply (timestep too small), where no device conducts.
+* the settling after it. The step follows the ramp up to 1 us, a fifth of
+* power-good's edge of a few us, so that the edges of PG and PGB and the
+* change-over at Z are resolved on every ramp. At a step of tramp/250 the
+* 10 ms run at slow_cold stopped near 0.54 V of supply, and at tramp/1000
+* (10 us) it stopped once at power-good's edge (timestep too small).
 let tstop = tramp + 300u
 let tmax = tramp/1000
 if tmax < 0.2u
   let tmax = 0.2u
+end
+if tmax > 1u
+  let tmax = 1u
 end
 set power_before = "$curplot"
 tran $&tmax $&tstop 0 $&tmax

@@ -92,7 +92,7 @@ The two rows below hold the bound's tightest cases over ten fixed-seed mismatch 
 | overrange_mismatch (project) | at most 50 µA | 43.78 µA | fast_hot, code 0, 100 Ohm |
 | linearity_mismatch (project) | at most 0.5 % | 0.0109 % | fast_hot, 100 kHz |
 
-Every row is met except hold_step_excursion into 1 nF on the 10 ms supply ramp, which stands in signoff/pending with three recorded attempts (doc/failures.md, failures 32 and 39). What is not built or not met yet is listed in signoff/pending, which CI prints. The crossing and mismatch runs of the design review record, sections 4 and 5, were made before the current bound and the hold. Only the loop at the fastest crossing was run again with the power-good detector, the steering and the clamped hold in place (65.7 deg and 14.0 dB at code 31, VIN at VREF + 0.2 V, `signoff sim crossing/crossing.toml loop --corner fastest_loop`). The datasheet, doc/datasheet.md, gives these figures with the typical curves, the trim procedure and the real-number model. Its curves and the model's records still come from runs on the design before the bound and the hold.
+Every row is met except hold_step_excursion into 1 nF on the 10 ms supply ramp, which stands in signoff/pending with three recorded attempts (doc/failures.md, failures 32 and 39). The CI run at 03528e9, the first on the layout with the taps of section 4, drew other mismatch samples, because the kit's draws follow the order of the devices in the core's extraction. In that run hold_offset and hold_amplitude gave no value at fast_hot, sample 8, where Newton did not find the operating point and the bench refused the transient fallback's unsettled start, and both stand in signoff/pending with operating_point_fallback (doc/failures.md, failure 48). What is not built or not met yet is listed in signoff/pending, which CI prints. The crossing and mismatch runs of the design review record, sections 4 and 5, were made before the current bound and the hold. Only the loop at the fastest crossing was run again with the power-good detector, the steering and the clamped hold in place (65.7 deg and 14.0 dB at code 31, VIN at VREF + 0.2 V, `signoff sim crossing/crossing.toml loop --corner fastest_loop`). The datasheet, doc/datasheet.md, gives these figures with the typical curves, the trim procedure and the real-number model. Its curves and the model's records still come from runs on the design before the bound and the hold.
 
 ## 4. Layout
 
@@ -133,7 +133,7 @@ The sources are arranged as follows.
 
 ## 7. CI
 
-.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, installs Debian's Icarus Verilog if the machine has none, checks that ngspice, KLayout, signoff, iverilog and vvp are on the machine, then calls `make test`. The final CI run of 2026-12-24, at commit eb8a70c, was made by .ci/run in a fresh clone with an empty HOME on the 8-core machine, with shared/ beside it. It exited 0 after 1859 s, of which `make test` took 1854 s, still above the 20 minutes aimed at. pytest gave 155 passed. `signoff run signoff/cirque_excite.toml` ended `SIGNOFF OPEN`: 35 of 36 spec items met in 1813 s with hold_step_excursion on the pending list (0.577 V at typical and 0.719 V at fast_hot, as before), both planted faults caught in 37 s, and ten benches noted with operating points from the transient fallback. `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS`. After that run the documents, signoff/pending and the core's substrate taps (section 4) changed.
+.ci/run installs make, patch, Tcl and tcllib from Debian and pytest from PyPI, installs Debian's Icarus Verilog if the machine has none, checks that ngspice, KLayout, signoff, iverilog and vvp are on the machine, then calls `make test`. The final CI run of 2026-12-24, at commit eb8a70c, was made by .ci/run in a fresh clone with an empty HOME on the 8-core machine, with shared/ beside it. It exited 0 after 1859 s, of which `make test` took 1854 s, still above the 20 minutes aimed at. pytest gave 155 passed. `signoff run signoff/cirque_excite.toml` ended `SIGNOFF OPEN`: 35 of 36 spec items met in 1813 s with hold_step_excursion on the pending list (0.577 V at typical and 0.719 V at fast_hot, as before), both planted faults caught in 37 s, and ten benches noted with operating points from the transient fallback. `signoff run signoff/excite_core.toml` ended `SIGNOFF PASS`. After that run the documents, signoff/pending, the core's substrate taps (section 4), the power-up bench's step limit and the unit given for hold_open's figure changed (doc/failures.md, failures 47 and 48).
 
 The hold_step, hold_open and loop benches were shortened and the ladder fault now runs the ladder bench (doc/failures.md, failure 43), which took about 1,800 s of CPU out of those benches, but the other benches ran slower beside the short configuration and pytest, and the spec stage used 14,100 s of CPU against 13,900 s before. Half of it is operating points found by gmin stepping (failure 44). The table below gives the benches that took the most CPU time in the run at eb8a70c, from the times of their run folders.
 

@@ -135,7 +135,7 @@ The project's own rows are listed below. Their conditions are given in short, an
 | powerup_current | supply ramps of 10 µs, 1 ms and 10 ms into 1 kOhm | at most 1 µA | 0.006 µA | 0.157 µA | slow_cold, 10 µs ramp |
 | model_amplitude | the model, code 16, 100 kHz into 1 kOhm | 19.4 to 20.6 µA | 19.95 µA | | typical only |
 
-Every row is met except hold_step_excursion into 1 nF on the 10 ms supply ramp, which stands in signoff/pending (section 10). The CI run at eb8a70c gave it again as 0.577 V at typical and 0.719 V at fast_hot.
+Every row is met except hold_step_excursion into 1 nF on the 10 ms supply ramp, which stands in signoff/pending (section 10). The CI run at eb8a70c gave it again as 0.577 V at typical and 0.719 V at fast_hot. The CI run at 03528e9, the first on the layout with the taps of section 9, drew other mismatch samples, because the kit's draws follow the order of the devices in the core's extraction. In that run hold_offset and hold_amplitude gave no value at fast_hot, sample 8, where Newton did not find the operating point and the bench refused the transient fallback's unsettled start, and both stand in signoff/pending with operating_point_fallback (section 10).
 
 The loop at the fastest crossing (ff, 3.0 V, -20 C, rppd wcs, MIM bcs, IBIAS 12 µA), run again with the power-good detector, the steering and the clamped hold in place, keeps 65.7 deg of phase margin and 14.0 dB of gain margin at code 31 with VIN at VREF + 0.2 V (fastest loop, section 4). The other crossing corners and the 100-sample mismatch run have not been run on the current design.
 
@@ -244,7 +244,8 @@ signoff/pending, which CI prints, holds the items below.
 | hold_step_excursion | Into 1 nF on a 10 ms supply ramp IOUT - VREF peaks at 0.72 V against 0.45 V, because power-good rises before the hold can sink the 1 µA error. Three attempts are recorded. |
 | hold_offset_term | The hold's offset drives 79.2 nA at 4 sigma into 1 kOhm at fast_hot and 52.9 nA at typical (CI run at 35da040), against a budget line of 50 nA. |
 | model_hold_admittance | The model's output admittance is still a resistor in parallel with a capacitor. |
-| operating_point_fallback | Some operating points, 38 of the 120 trim runs among them, come only from ngspice's transient fallback. The zout deck's plain `ac` converges at every corner. |
+| hold_offset, hold_amplitude | In the CI run at 03528e9 the hold bench gave no value at fast_hot, sample 8, where the operating point was not found; five more runs fell back and read 0.9 to 4.2 mV of offset, not the settled state, against 7.7 to 144 mV where the operating point converged (doc/failures.md, failure 48). |
+| operating_point_fallback | Some operating points, 23 of the 120 trim runs among them in the CI run at 03528e9, come only from ngspice's transient fallback, and which runs fall back moves with the mismatch draws. The zout deck's plain `ac` converges at every corner. |
 | leadoff_recovery | After 30 ms of lead-off with the sine running, the hold's integrator stands inside its clamps, so the fast mode does not start, and IOUT - VREF is still 0.68 V 10 ms after the reconnection (`make leadoff`, typical). No attempt is recorded. |
 
 The following were not done. The bias block, the ladder, the hold, the power-good detector, the steering and the top level are not drawn, so their wiring is not extracted. The EN pin is not built. Antenna rules and voltages across devices are not checked by signoff. ngspice's devices are silent in transient, so the only noise figure is the .noise one of the row noise_10k. The model's loop terms carry no mismatch. The curves, the crossing and mismatch runs and the model's records of section 4 were not made again on the current design.

@@ -240,3 +240,7 @@ The lead-off record (`make leadoff`, typical, 100 kHz sine, 10 pF of lead, then 
 ## 47. Substrate taps only at the row ends
 
 Every row of the drawn core had its taps at its two ends only, so the middle of a wide NMOS row lay far from any substrate tie: 24.9 um in the folding sinks' row and 22.3 um in the bound's NMOS pair row, over the 20 um of the kit's latch-up rule LU.b (the farthest point of any N+ active area outside NWell from a pSD tie), and 19.8 um in the compensation's NMOS row, with no margin. The layout run passed because the kit's KLayout deck flags only an N+ active area that touches no tie's 20 um reach at all. A substrate row whose NMOS would lie farther than 18 um from its end taps now has a tap between every two pieces, which keeps the matched rows mirror-symmetric, and the layout script stops when a single piece would still lie farther. The farthest point is now 17.45 um, in the compensation's NMOS row, and the core grew from 78.76 um to 79.88 um wide. The distances were measured on the GDS by a KLayout script that sampled every N+ active area on a 0.25 um grid, run once and not kept.
+
+## 48. What the taps of failure 47 moved in the simulations
+
+The CI run at 03528e9, the first with the taps, ended `SIGNOFF FAIL` in three benches, though the taps changed the extracted wiring by at most 1.3 fF between any two nets. Magic lists the core's devices in another order once the layout changes, and the kit's mismatch draws follow that order, so every fixed-seed sample became another draw (hold's offset at fast_hot, sample 2, read 35 mV before and 7.7 mV after). At fast_hot, sample 8, the hold bench's operating point failed gmin and source stepping, and the transient fallback left the timer at AVSS, so IOUT moved 2.05 mV before the sine and the bench refused the run; that is the operating point of failures 35 to 41, and hold_offset and hold_amplitude stand in signoff/pending with it. The 10 ms power-up run at slow_cold stopped at power-good's edge (timestep too small) with its 10 us step limit; the step is now held to 1 us, a fifth of that edge, and the nine power-up runs then ended (`signoff sim signoff/cirque_excite.toml powerup`), the 10 ms ones at 0.0021 uA at typical and slow_cold and 0.0183 uA at fast_hot, where the CI run read 0.0021 and 0.0186 uA at typical and fast_hot. hold_open fell back at fast_hot and read 0.204 mV peak-to-peak late, which signoff took for a figure in the wrong unit; the configuration now says that it is printed in mV.
