@@ -245,6 +245,7 @@ signoff/pending, which CI prints, holds the items below.
 | hold_offset_term | The hold's offset drives 79.2 nA at 4 sigma into 1 kOhm at fast_hot and 52.9 nA at typical (CI run at 35da040), against a budget line of 50 nA. |
 | model_hold_admittance | The model's output admittance is still a resistor in parallel with a capacitor. |
 | hold_offset, hold_amplitude | In the CI run at 03528e9 the hold bench gave no value at fast_hot, sample 8, where the operating point was not found; five more runs fell back and read 0.9 to 4.2 mV of offset, not the settled state, against 7.7 to 144 mV where the operating point converged (doc/failures.md, failure 48). |
+| hold_open_fast_hot_state | In the CI run at 941e046 hold_open at fast_hot started from the transient fallback, so its late window saw the hold's fast mode fading (0.204 mV) and not the settled hold. |
 | operating_point_fallback | Some operating points, 23 of the 120 trim runs among them in the CI run at 03528e9, come only from ngspice's transient fallback, and which runs fall back moves with the mismatch draws. The zout deck's plain `ac` converges at every corner. |
 | leadoff_recovery | After 30 ms of lead-off with the sine running, the hold's integrator stands inside its clamps, so the fast mode does not start, and IOUT - VREF is still 0.68 V 10 ms after the reconnection (`make leadoff`, typical). No attempt is recorded. |
 

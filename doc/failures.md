@@ -243,4 +243,4 @@ Every row of the drawn core had its taps at its two ends only, so the middle of 
 
 ## 48. What the taps of failure 47 moved in the simulations
 
-The CI run at 03528e9, the first with the taps, ended `SIGNOFF FAIL` in three benches, though the taps changed the extracted wiring by at most 1.3 fF between any two nets. Magic lists the core's devices in another order once the layout changes, and the kit's mismatch draws follow that order, so every fixed-seed sample became another draw (hold's offset at fast_hot, sample 2, read 35 mV before and 7.7 mV after). At fast_hot, sample 8, the hold bench's operating point failed gmin and source stepping, and the transient fallback left the timer at AVSS, so IOUT moved 2.05 mV before the sine and the bench refused the run; that is the operating point of failures 35 to 41, and hold_offset and hold_amplitude stand in signoff/pending with it. The 10 ms power-up run at slow_cold stopped at power-good's edge (timestep too small) with its 10 us step limit; the step is now held to 1 us, a fifth of that edge, and the nine power-up runs then ended (`signoff sim signoff/cirque_excite.toml powerup`), the 10 ms ones at 0.0021 uA at typical and slow_cold and 0.0183 uA at fast_hot, where the CI run read 0.0021 and 0.0186 uA at typical and fast_hot. hold_open fell back at fast_hot and read 0.204 mV peak-to-peak late, which signoff took for a figure in the wrong unit; the configuration now says that it is printed in mV.
+The CI run at 03528e9, the first with the taps, ended `SIGNOFF FAIL` in three benches, though the taps changed the extracted wiring by at most 1.3 fF between any two nets. Magic lists the core's devices in another order once the layout changes, and the kit's mismatch draws follow that order, so every fixed-seed sample became another draw (hold's offset at fast_hot, sample 2, read 35 mV before and 7.7 mV after). At fast_hot, sample 8, the hold bench's operating point failed gmin and source stepping, and the transient fallback left the timer at AVSS, so IOUT moved 2.05 mV before the sine and the bench refused the run; that is the operating point of failures 35 to 41, and hold_offset and hold_amplitude stand in signoff/pending with it. The 10 ms power-up run at slow_cold stopped at power-good's edge (timestep too small) with its 10 us step limit; the step is now held to 1 us, a fifth of that edge, and the nine power-up runs then ended (`signoff sim signoff/cirque_excite.toml powerup`), the 10 ms ones at 0.0021 uA at typical and slow_cold and 0.0183 uA at fast_hot, where the CI run read 0.0021 and 0.0186 uA at typical and fast_hot. hold_open fell back at fast_hot and read 0.204 mV peak-to-peak late, which signoff took for a figure in the wrong unit; the configuration now says that it is printed in mV. The same deck rerun with the timer saved shows the timer starting at AVSS and still rising through the late window (1.9 V at 1.5 ms, 3.1 V at 2.5 ms), so at fast_hot that figure is the fast mode fading and not the settled hold; it stands in signoff/pending as hold_open_fast_hot_state.
